@@ -1,0 +1,46 @@
+# Solflip build, main job and tests
+PDK_ROOT ?= /opt/pdk
+LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+CONFIG := signoff/solflip.toml
+
+# tools/setup.sh makes the Python environment, and the benches' post scripts find it first
+export PATH := $(CURDIR)/build/venv/bin:$(PATH)
+
+.PHONY: all rtl synth window test signoff tables clean
+
+all: rtl synth
+
+rtl: build/rtl/sequencer.vvp
+synth: build/synth/sequencer.spice
+
+build/rtl/sequencer.vvp: rtl/sequencer.sv rtl/sequencer_cosim.sv
+	mkdir -p $(@D)
+	iverilog -g2012 -o $@ rtl/sequencer_cosim.sv rtl/sequencer.sv
+
+# Yosys scripts take no environment variables, so the Liberty is copied to a fixed path
+build/synth/sky130_fd_sc_hd__tt_025C_1v80.lib: $(LIBERTY)
+	mkdir -p $(@D)
+	cp $< $@
+
+build/synth/sequencer.json: rtl/sequencer.sv rtl/synth.ys build/synth/sky130_fd_sc_hd__tt_025C_1v80.lib
+	yosys -q -l build/synth/yosys.log rtl/synth.ys
+
+build/synth/sequencer.spice: build/synth/sequencer.json tools/sequencer_netlist.py
+	python3 tools/sequencer_netlist.py $< $@
+
+# main job: the whole IP through one zero crossing at the typical corner
+window: all
+	signoff sim $(CONFIG) window --corner typical
+
+test: all
+	python3 -m pytest -q tests
+
+signoff: all
+	signoff run $(CONFIG)
+
+# generated sizing tables, committed
+tables:
+	python3 tools/gmid.py --jobs 4
+
+clean:
+	rm -rf build

@@ -1,0 +1,41 @@
+Solflip active diode on the falling half of the loaded motional current
+
+* loaded motional current peak at the corner's vrec
+.param ipk = {vdd < 1.35 ? 58u : (vdd > 1.65 ? 39u : 47u)}
+
+xad in out 0 ib hold cond ad
+
+* from the peak at 0 to the zero crossing at 2.5 ms and on to 3.5 ms
+iin 0 in sin(0 {ipk} 100 0 0 90)
+cpeh in 0 100n
+
+* C_L preset to vdd
+cl out 0 10u
+.ic v(out)={vdd} v(in)={vdd+0.02}
+
+* 20 nA bias from vrec
+ibias out ib 20n
+vhold hold 0 0
+
+* kit buffer as the sequencer's load on cond
+xbuf cond 0 0 out out condbuf sky130_fd_sc_hd__buf_1
+
+.control
+set num_threads=1
+save in out cond @m.xad.xpass.msky130_fd_pr__pfet_01v8[id]
+tran 1u 3.5m
+let half = v(out)[0]/2
+let t_zero = 2.5m
+meas tran t_fall when v(cond)=$&half fall=last
+if t_fall > 0
+  let cond_lead_us = 1e6*(t_zero - t_fall)
+  echo "cond_lead_us = $&cond_lead_us"
+end
+
+* reverse charge after the zero crossing, forward current is -id
+let irev = @m.xad.xpass.msky130_fd_pr__pfet_01v8[id]
+let qv = integ(irev*(irev gt 0)*(time gt t_zero))
+let q_rev_nc = 1e9*qv[length(qv)-1]
+echo "q_rev_nc = $&q_rev_nc"
+.endc
+.end

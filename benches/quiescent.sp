@@ -1,0 +1,52 @@
+* Solflip quiescent power: whole IP at rest, oscillator running, sequencer as kit cells in transistors
+.include ../cells/solflip.spice
+.include ../cells/tgbank.spice
+.include ../build/synth/sequencer.spice
+
+.param vref_level = {(vdd + 0.06) / 2}
+
+* supply and load
+vsupply vrec_source 0 {vdd}
+vmeter vrec_source vrec 0
+ccl vrec 0 10u
+
+* transducer at rest
+vdrive dr0 n 0
+rm dr0 dr1 30k
+lm dr1 dr2 478
+cm dr2 p 5.3n
+cpeh p n 100n
+
+* flying capacitors
+cfly1 c1a c1b 100n
+cfly2 c2a c2b 100n
+cfly3 c3a c3b 100n
+cfly4 c4a c4b 100n
+
+vvref vref_source 0 {vref_level}
+rvref vref_source vref 100k
+
+xcore p n vrec 0 c1a c1b c2a c2b c3a c3b c4a c4b vref clk cond_p cond_n hold
++ s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 s16 solflip_core
+xsequencer clk en mode cond_p cond_n hold s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 s16 vrec 0
++ sequencer_cells
+
+* system pins
+ven en_source 0 pwl(0 0 5u 0 5.02u {vdd})
+ren en_source en 1k
+vmode mode_source 0 {vdd}
+rmode mode_source mode 1k
+
+.tran 0.1u 200u 0 0.5u
+.meas tran supply_avg avg i(vmeter) from=100u to=200u
+.meas tran p_uw param='supply_avg * vdd * 1e6'
+.meas tran i_na param='supply_avg * 1e9'
+.meas tran clock_start when v(clk)={vdd / 2} rise=2 from=100u
+.meas tran clock_stop when v(clk)={vdd / 2} rise=7 from=100u
+.meas tran clock_khz param='5 / (clock_stop - clock_start) * 1e-3'
+
+.control
+set num_threads=1
+save i(vmeter) v(clk)
+run
+.endc

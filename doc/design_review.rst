@@ -1,0 +1,132 @@
+Design review
+=============
+
+The plan was read against the specification before any block was built, and every fault that could be
+shown by hand calculation is listed here with the case that fails, what we changed, and the row or run
+that now watches it. Rows named here are those of ``signoff/solflip.toml`` and the locked limits file.
+Where a row is still unmet, it is listed with its figure in ``signoff/pending``.
+
+Findings on the plan
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 30 8 22 14
+
+   * - #
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The window ended before conduction returned
+     - With the loaded motional current (47 uA at 1.5 V) the other diode conducts again 2.0 to 2.9 ms
+       after the zero crossing, so a window ending at +1.9 ms shows no forward charge
+     - high
+     - The window runs to 3.5 ms after the crossing from a loaded steady-state preset, and charges are
+       integrated over the first 2 ms
+     - works_typical, works; window prints onset_ms
+   * - 2
+     - Net charge into C_L at slow_cold cannot be positive with R_L = 100 kOhm
+     - The load takes 24 nC in 2 ms at 1.2 V, more than a four-capacitor flip lets the diodes deliver
+     - high
+     - The locked row uses R_L open, and the 100 kOhm case is a stretch row
+     - charge_into_cl_slow, charge_into_cl_slow_loaded
+   * - 3
+     - Plain transmission gates have a dead band near mid-supply at slow_cold
+     - A 100 um low-Vt gate measures about 2 kOhm at 0.6 V with vrec = 1.2 V
+     - high
+     - Boosted NMOS gate on the eight ka switches (see case 2 below for its oxide)
+     - loop_resistance_slow on the loops bench
+   * - 4
+     - The quiescent bench sat on the regulator's knee
+     - With vref = 0.75 V and vrec forced to 1.5 V, offset alone decides between nA and tens of uA of shunt
+       current
+     - high
+     - Whole-IP benches set vref = (vdd + 60 mV)/2
+     - quiescent_power, with i_shunt_na printed beside it
+   * - 5
+     - The active diode regulates through conduction, and a falling-edge trigger can fire early
+     - cond chatters or drops near 80 degrees, and the flip fires far too early
+     - high
+     - Stable regulation loop, cond from the pass gate with hysteresis, trigger after 16 quiet clock cycles
+     - ad_stability; window prints trigger_lag_us; ad_falling (case 3)
+   * - 6
+     - At fast_hot the regulator dragged vrec off the corner
+     - With vref = 0.75 V and vrec at 1.8 V the shunt sinks up to 1 mA
+     - medium
+     - Same vref rule as finding 4
+     - window prints vrec_flip_v and vrec_onset_v
+   * - 7
+     - Leakage between flips is invisible to an ideal preset
+     - The window sees 0.5 ms of the 5 ms between flips, so droop of the flying capacitors is missed
+     - medium
+     - loops prints the off-leakage of each capacitor terminal; presets move to the model's steady state
+       once the model exists
+     - loops (leak_max_na); flip_efficiency at fast_hot stays pending until the model presets exist
+   * - 8
+     - Power-up from zero stalls below the specified range
+     - With no flips and R_L = 100 kOhm, vrec stalls near 0.7 to 1.1 V
+     - medium
+     - en is the system's power-good, below 1.2 V is outside the specification, and the bias start-up is
+       shown on both ramps
+     - bias_startup
+   * - 9
+     - The sequencer's idle clock power exceeded its line
+     - 9 to 13 flip-flops at 125 kHz take 37 to 53 nW
+     - medium
+     - Phase and cycle counters are clock-gated while idle
+     - quiescent_power with the sequencer as kit cells in transistors
+   * - 10
+     - The regulator's error and phase-margin budgets are tight
+     - Offset doubled by the divider, gain error and temperature share 45 mV, and the margin closes only
+       for an OTA gain of 60 to 150
+     - medium
+     - 30 mismatch samples at every corner, margin at 0 and 60 uA
+     - regulation, regulator_stability
+   * - 11
+     - CI time is higher than planned
+     - A 4 ms window with about 400 BSIM4 devices takes tens of minutes a corner
+     - medium
+     - The window is listed first and its three corners are started first. The real time of each bench
+       is printed by CI from the sign-off report
+     - CI log
+
+Cases from the second review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 30 8 22 14
+
+   * - #
+     - Case
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 1
+     - No flip can start while vrec is at or above the open-circuit amplitude
+     - With vrec at 1.8 V and C_peh discharged, a 1.5 V excitation never lifts a node 15 mV above vrec, so
+       cond never rises and the trigger never arms
+     - high
+     - Not fixed yet. The trigger needs a path that does not depend on conduction, such as a peak
+       detector on p and n that arms after half a period without cond. It is listed as open
+     - pending: start_without_conduction
+   * - 2
+     - A bootstrap that follows one terminal overstresses 1.8 V gate oxide
+     - With vrec = 1.8 V, a gate at signal plus vrec sits 2.4 V above the other terminal in one flip of
+       two, and 3.6 V on the first flip with empty capacitors
+     - high
+     - The boosted ka switch is designed so that no 1.8 V device sees more than 1.95 V (see the tg
+       notes for the circuit chosen)
+     - tg_stress (stress_max_v, max 1.95 V)
+   * - 3
+     - The window started too late to show a flip that fires early
+     - cond can fall at 15 uA of the 47 uA peak, 0.5 ms before the crossing, and the flip then fires
+       0.39 ms early
+     - medium
+     - The window starts 0.5 ms before the crossing with the p diode conducting, and a bench of its own
+       runs one active diode through the whole falling half of the current
+     - ad_falling (cond_lead_us, max 80 us); window prints trigger_lag_us

@@ -1,0 +1,41 @@
+Bias
+====
+
+The bias cell is a beta multiplier in weak inversion. A 1:4 NMOS pair sets
+about 45 mV across 2.2 MOhm of high_po poly, and four PMOS copies of the
+core current source 20 nA units into the blocks, which sink them through
+diode-connected NMOS. The core and start-up draw 40 nA at typical.
+
+The start-up PMOS injects into the diode side of the core while its gate is
+held low by a MIM capacitor, and a copy of the core current charges that gate
+to vrec once the core runs. On a 100 ms ramp the gate stays low until the core
+turns on near 0.7 V, so the same circuit serves both ramps.
+
+Results
+-------
+
+===========  =========  ============  ============  ==========
+Corner       start_us   output (nA)   core (nA)     ramp
+===========  =========  ============  ============  ==========
+typical      2.1        19.9          39.8          10 us
+slow_cold    4.9        15.4          30.9          10 us
+fast_hot     0.4        26.6          53.1          10 us
+===========  =========  ============  ============  ==========
+
+The 100 ms ramp is within 10% of its final current before the ramp ends at
+every corner.
+
+Design notes
+------------
+
+The output current goes as T/R, so it spreads from 15 nA at slow_cold to
+27 nA at fast_hot. That is inherent to the topology and is not trimmed. The
+ring oscillator and the regulator meet their rows with the spread.
+
+The start-up fires once. If vrec dips without falling far enough to discharge
+the capacitor, the core could in principle sit in its zero state afterwards.
+A power-on reset is later work, and en is held low by the system meanwhile.
+
+The first startup testbench loaded each output with one l=4 unit, while the
+blocks sink their unit through two in parallel. The loads now match the
+blocks', and the testbench prints every output.

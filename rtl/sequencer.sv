@@ -1,0 +1,142 @@
+// Flip sequencer of the SSHC rectifier.
+// Idle, it watches both comparators: once a diode has conducted since the last flip and its cond has then
+// been low for 16 clock cycles, the trigger fires, the polarity is taken from that diode and mode is sampled.
+// A flip then holds both pass devices off and steps through nine phases of four cycles (one phase, the
+// short, in Switch-only mode). Each phase closes its switches half a cycle after it starts and opens them
+// half a cycle before it ends. The phase logic runs on a gated clock, so only the trigger logic is clocked
+// while idle. en low clears everything at once.
+
+`timescale 1ns / 1ps
+
+module sequencer (
+    input  logic        clk,
+    input  logic        en,
+    input  logic        mode,     // 1 SSHC, 0 Switch-only
+    input  logic        cond_p,
+    input  logic        cond_n,
+    output logic        hold,
+    output logic [16:0] s
+);
+
+    localparam int QUIET_CYCLES = 16;
+    localparam logic [3:0] SHORT_PHASE = 4'd4;
+    localparam logic [3:0] LAST_PHASE = 4'd8;
+
+    // cond synchronizers
+    logic [1:0] sync_p, sync_n;
+    always_ff @(posedge clk or negedge en)
+        if (!en) begin
+            sync_p <= '0;
+            sync_n <= '0;
+        end else begin
+            sync_p <= {sync_p[0], cond_p};
+            sync_n <= {sync_n[0], cond_n};
+        end
+
+    logic conducting_p, conducting_n;
+    assign conducting_p = sync_p[1];
+    assign conducting_n = sync_n[1];
+
+    // trigger
+    logic       armed, from_p, busy, done;
+    logic [3:0] quiet;
+    logic       trigger;
+    assign trigger = armed && !busy && !conducting_p && !conducting_n && quiet == 4'(QUIET_CYCLES - 1);
+
+    always_ff @(posedge clk or negedge en)
+        if (!en) begin
+            armed  <= 1'b0;
+            from_p <= 1'b0;
+            quiet  <= '0;
+            busy   <= 1'b0;
+        end else begin
+            if (busy) begin
+                armed <= 1'b0;
+                quiet <= '0;
+            end else if (conducting_p || conducting_n) begin
+                armed  <= 1'b1;
+                from_p <= conducting_p;
+                quiet  <= '0;
+            end else if (armed && !trigger) begin
+                quiet <= quiet + 4'd1;
+            end
+
+            if (trigger)
+                busy <= 1'b1;
+            else if (done)
+                busy <= 1'b0;
+        end
+
+    assign hold = busy;
+
+    // phase clock gate
+    logic phase_clk;
+    clock_gate gate (.clk(clk), .enable(busy || trigger), .gated(phase_clk));
+
+    // phase and cycle counters
+    logic [3:0] phase;
+    logic [1:0] cycle;
+    logic       p_was_high, sshc;
+
+    always_ff @(posedge phase_clk or negedge en)
+        if (!en) begin
+            phase      <= '0;
+            cycle      <= '0;
+            p_was_high <= 1'b0;
+            sshc       <= 1'b0;
+        end else if (trigger) begin
+            phase      <= mode ? 4'd0 : SHORT_PHASE;
+            cycle      <= '0;
+            p_was_high <= from_p;
+            sshc       <= mode;
+        end else if (busy) begin
+            cycle <= cycle + 2'd1;
+            if (cycle == 2'd3 && !done)
+                phase <= phase + 4'd1;
+        end
+
+    assign done = busy && cycle == 2'd3 && phase == (sshc ? LAST_PHASE : SHORT_PHASE);
+
+    // switch decode
+    // Capacitor k shares through ka-p and kb-n when p was high, and returns through ka-n and kb-p.
+    // s[4k-3] ka-p, s[4k-2] kb-n, s[4k-1] ka-n, s[4k] kb-p; s[0] shorts p to n.
+    logic [16:0] closed;
+    always_comb begin
+        closed = '0;
+        if (phase == SHORT_PHASE)
+            closed[0] = 1'b1;
+        else if (phase < SHORT_PHASE) begin
+            if (p_was_high)
+                closed[4 * phase + 1 +: 2] = 2'b11;
+            else
+                closed[4 * phase + 3 +: 2] = 2'b11;
+        end else if (phase <= LAST_PHASE) begin
+            if (p_was_high)
+                closed[4 * (LAST_PHASE - phase) + 3 +: 2] = 2'b11;
+            else
+                closed[4 * (LAST_PHASE - phase) + 1 +: 2] = 2'b11;
+        end
+    end
+
+    // Switch outputs change on the falling edge, half a cycle inside each phase.
+    always_ff @(negedge phase_clk or negedge en)
+        if (!en)
+            s <= '0;
+        else
+            s <= (busy && cycle != 2'd3) ? closed : '0;
+
+endmodule
+
+
+// Latch-based clock gate: enable is taken while clk is low, so gated never glitches.
+module clock_gate (
+    input  logic clk,
+    input  logic enable,
+    output logic gated
+);
+    logic enable_latched;
+    always_latch
+        if (!clk)
+            enable_latched = enable;
+    assign gated = clk & enable_latched;
+endmodule

@@ -1,0 +1,1 @@
+"""Solflip measurement and preset code."""
