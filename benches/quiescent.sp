@@ -37,16 +37,13 @@ ren en_source en 1k
 vmode mode_source 0 {vdd}
 rmode mode_source mode 1k
 
-.tran 0.1u 200u 0 0.5u
-.meas tran supply_avg avg i(vmeter) from=100u to=200u
-.meas tran p_uw param='supply_avg * vdd * 1e6'
-.meas tran i_na param='supply_avg * 1e9'
-.meas tran clock_start when v(clk)={vdd / 2} rise=2 from=100u
-.meas tran clock_stop when v(clk)={vdd / 2} rise=7 from=100u
-.meas tran clock_khz param='5 / (clock_stop - clock_start) * 1e-3'
-
 .control
 set num_threads=1
-save i(vmeter) v(clk)
-run
+save i(vmeter) v(clk) v(vrec_source)
+tran 0.1u 200u 0 0.5u
+meas tran supply_avg avg i(vmeter) from=100u to=200u
+let p_uw = supply_avg * v(vrec_source)[0] * 1e6
+let i_na = supply_avg * 1e9
+echo "p_uw = $&p_uw"
+echo "i_na = $&i_na"
 .endc
