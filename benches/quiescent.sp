@@ -39,11 +39,23 @@ rmode mode_source mode 1k
 
 .control
 set num_threads=1
-save i(vmeter) v(clk) v(vrec_source)
+save i(vmeter) v(clk) v(vrec_source) @m.xcore.xreg.xshunt.xms.msky130_fd_pr__nfet_01v8[id]
 tran 0.1u 200u 0 0.5u
 meas tran supply_avg avg i(vmeter) from=100u to=200u
 let p_uw = supply_avg * v(vrec_source)[0] * 1e6
 let i_na = supply_avg * 1e9
 echo "p_uw = $&p_uw"
 echo "i_na = $&i_na"
+
+* shunt current beside the power
+meas tran shunt_avg avg @m.xcore.xreg.xshunt.xms.msky130_fd_pr__nfet_01v8[id] from=100u to=200u
+let i_shunt_na = shunt_avg * 1e9
+echo "i_shunt_na = $&i_shunt_na"
+
+* the oscillator must be running while the power is taken
+let half = v(vrec_source)[0] / 2
+meas tran clock_start when v(clk)=$&half rise=2 from=100u
+meas tran clock_stop when v(clk)=$&half rise=7 from=100u
+let clock_khz = 5 / (clock_stop - clock_start) * 1e-3
+echo "clock_khz = $&clock_khz"
 .endc

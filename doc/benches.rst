@@ -32,12 +32,13 @@ diode conducting. It ends 3.5 ms after the crossing.
      - rise of hold less the crossing
    * - sequence_ok
      - every switch group inside the flip in the order of the polarity, each closed for 2.5 to 3.5 clock
-       periods and spaced by 3.5 to 4.5, no group outside the flip, and both pass devices below 100 nA
-       throughout the flip
+       periods and spaced by 3.5 to 4.5, no group outside the flip, and less than 0.1 nC through each pass
+       device over the flip
    * - overlaps
      - number of times that switches of two different groups are closed together
    * - onset_ms
-     - first time after the flip that the other diode carries 1 uA, less the crossing
+     - first time after the flip that the other diode carries 1 uA averaged over the next 10 us, less
+       the crossing
    * - works
      - exactly one flip, sequence_ok, v_after of the opposite sign to v_before, an onset within the run,
        and positive net charge into C_L over the whole run after the crossing

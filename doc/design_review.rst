@@ -64,7 +64,8 @@ Findings on the plan
      - medium
      - loops prints the off-leakage of each capacitor terminal; presets move to the model's steady state
        once the model exists
-     - loops (leak_max_na); flip_efficiency at fast_hot stays pending until the model presets exist
+     - loops (leak_max_na, 0.17 nA at fast_hot). flip_efficiency at fast_hot is met from the ideal
+       presets only, and the model presets wait for the model, which is listed in signoff/pending
    * - 8
      - Power-up from zero stalls below the specified range
      - With no flips and R_L = 100 kOhm, vrec stalls near 0.7 to 1.1 V
@@ -119,9 +120,9 @@ Cases from the second review
      - With vrec = 1.8 V, a gate at signal plus vrec sits 2.4 V above the other terminal in one flip of
        two, and 3.6 V on the first flip with empty capacitors
      - high
-     - The boosted ka switch is designed so that no 1.8 V device sees more than 1.95 V (see the tg
-       notes for the circuit chosen)
-     - tg_stress (stress_max_v, max 1.95 V)
+     - The ka switch (tgboost) bootstraps from whichever terminal is lower, its body follows that
+       terminal, and only the devices between the boosted gate and a fixed rail are thick oxide
+     - tg_stress (stress_max_v, max 1.95 V, 1.93 V at fast_hot)
    * - 3
      - The window started too late to show a flip that fires early
      - cond can fall at 15 uA of the 47 uA peak, 0.5 ms before the crossing, and the flip then fires

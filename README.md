@@ -25,18 +25,36 @@ and a beta-multiplier bias complete the IP. Every analog block is a hand-written
 
 ## Results
 
-Figures are from the schematics (no block is drawn yet) and name the run that printed them. Rows that
-are not met are listed in `signoff/pending` with their figures.
+Every figure below is from the schematics, since no block is drawn yet and the model does not exist. Run A
+is the CI run of `signoff run signoff/solflip.toml` on commit d0a095c, in a fresh clone. Run B is
+`signoff sim signoff/solflip.toml quiescent --corner typical` after the quiescent bench was fixed, since
+that bench gave no value in run A. Rows that are not met are listed in `signoff/pending`.
 
 | Row | Limit | typical | slow_cold | fast_hot | Run |
 |---|---|---|---|---|---|
-| bias_startup (start_us) | ≤ 100 us | 2.09 | 4.89 | 0.41 | `signoff sim signoff/solflip.toml startup`, schematic |
-| regulation (error_pct, worst of 30 samples) | ≤ 3 % | 1.77 | 1.76 | 1.81 | `signoff sim ... regulator --samples 30`, schematic |
-| regulator_stability (pm_deg) | ≥ 45° | 87.0 | 86.0 | 88.7 | `signoff sim ... regulator_loop`, schematic |
-| ro_frequency (f_khz) | 80 to 200 kHz | 123.9 | 129.0 | 108.9 | `signoff sim ... ro`, schematic |
-| ro_current (i_na) | ≤ 60 nA | 46.3 | | | `signoff sim ... ro`, schematic |
+| works_typical, works | 1 | 1 | 1 | 1 | A |
+| flip_efficiency (flip_eff_pct) | ≥ 58 % | 66.98 | 67.01 | 66.98 | A |
+| sequence_slow, no_overlap_slow | 1, 0 | | 1, 0 | | A |
+| charge_into_cl_slow (q_cl_nc) | > 0 | | 16.1 nC | | A |
+| charge_into_cl_slow_loaded, stretch | > 0 | | −7.6 nC, missed | | A |
+| reverse_charge (q_rev_nc) | ≤ 3 nC | 0.034 | 0.021 | 0.996 | A |
+| loop_resistance_slow (r_loop_ohm) | ≤ 100 Ω | | 39.4 | | A |
+| comparator_offset (sigma of 30 samples) | ≤ 4 mV | 2.69 | | | A |
+| regulation (worst of 30 samples) | ≤ 3 % | 1.77 | 1.76 | 1.81 | A |
+| regulator_stability (pm_deg) | ≥ 45° | 87.0 | 86.0 | 88.7 | A |
+| ad_stability (pm_deg) | ≥ 45° | 82.6 | 80.2 | 83.9 | A |
+| bias_startup (start_us) | ≤ 100 us | 2.09 | 4.89 | 0.41 | A |
+| quiescent_power (p_uw) | ≤ 1 uW | 0.417 (shunt 0.004 nA, clock 119.5 kHz) | | | B |
+| ro_frequency (f_khz), own row | 80 to 200 kHz | 123.9 | 129.0 | 108.9 | A |
+| ro_current (i_na), own row | ≤ 60 nA | 46.3 | | | A |
+| ad_falling (cond_lead_us), own row | ≤ 80 us | −39.8 | −35.5 | −45.8 | A |
+| tg_stress (stress_max_v), own row | ≤ 1.95 V | 1.62 | 1.27 | 1.93 | A |
 
-The other rows are listed in `signoff/pending`, with the figures that their last runs printed.
+The rows of the model, the sequencer's bench and its flow are not built yet. In run A the window bench
+took 521 s a corner and the whole sign-off run 530 s.
+
+At typical the flip fires 187 us after the zero crossing, and the other diode conducts again 2.09 ms after
+it. A negative cond_lead_us means that cond falls after the zero crossing.
 
 ## Pins
 
@@ -54,8 +72,11 @@ The other rows are listed in `signoff/pending`, with the figures that their last
 
 - No flip can start while vrec sits at or above the open-circuit amplitude with C_peh discharged,
   because the trigger needs a conduction first. A trigger that needs no conduction is not built yet.
-- The ka switches do not yet meet the 100 Ohm loop at slow_cold. The boosted switch is in progress, and
-  `signoff/pending` gives the loop figure of the plain gate.
+- The stretch row at R_L = 100 kOhm and slow_cold is missed (−7.6 nC), as the design review expects for
+  four flying capacitors.
+- At 60 uA the active diode's regulation loop never reaches unity gain at typical and fast_hot, so its
+  bench prints a 180° margin there and the row's figure comes from the 1 uA case.
+- tg_stress leaves 20 mV of margin at fast_hot, set by edge overshoot in the switch driver.
 - The window bench is preset from an ideal-switch steady state, so leakage between flips is not in its
   fast_hot figure.
 - The real-number model, the sequencer's own bench and its OpenROAD flow, and every layout are not built
