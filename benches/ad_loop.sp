@@ -29,10 +29,11 @@ lsup out sup 1e6
 vsup sup 0 {vdd}
 
 * bias from the bias cell, unused outputs loaded
-xbias sup 0 ib ib2 ib3 ib4 bias
+xbias sup 0 ib ib2 ib3 ib4 ib5 bias
 xl2 ib2 ib2 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xl3 ib3 ib3 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xl4 ib4 ib4 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xl5 ib5 ib5 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 vhold hold 0 0
 
 .control

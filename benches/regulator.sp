@@ -1,9 +1,10 @@
 Solflip regulator, vrec against input current at vref = 0.75 V
 
-xbias vrec 0 ib1 ib2 ib3 ibr bias
+xbias vrec 0 ib1 ib2 ib3 ibr ib5 bias
 xl1 ib1 ib1 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xl2 ib2 ib2 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xl3 ib3 ib3 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xl5 ib5 ib5 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xdut vrec 0 vref ibr reg
 
 * reference through 100 kOhm

@@ -5,10 +5,11 @@ vbias vb 0 pwl 0 0 10u {vdd}
 vring vr 0 pwl 0 0 10u {vdd}
 vload vl 0 pwl 0 0 10u {vdd}
 
-xbias vb 0 ib1 ib2 ibro ib4 bias
+xbias vb 0 ib1 ib2 ibro ib4 ib5 bias
 xl1 ib1 ib1 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xl2 ib2 ib2 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xl4 ib4 ib4 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xl5 ib5 ib5 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 vib ibro ib 0
 
 xdut clk vr 0 ib ro

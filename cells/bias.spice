@@ -1,6 +1,6 @@
 * Solflip bias: beta multiplier, 20 nA units sourced from vrec
 
-.subckt bias vrec vss ib_adp ib_adn ib_ro ib_reg
+.subckt bias vrec vss ib_adp ib_adn ib_ro ib_reg ib_pk
 
 * PMOS mirror, 10 nA/um at l=4, gm/ID 17 (tools/tables/pfet_01v8_tt.csv)
 xmp1 ng pg vrec vrec sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
@@ -39,6 +39,8 @@ xmo1 ib_adp pg vrec vrec sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 as=0.58 ad=0.58 ps
 xmo2 ib_adn pg vrec vrec sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xmo3 ib_ro pg vrec vrec sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xmo4 ib_reg pg vrec vrec sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+* a quarter unit at the same width, since narrow PMOS shift threshold; the peak detector has 20 nA in all
+xmo5 ib_pk pg vrec vrec sky130_fd_pr__pfet_01v8 w=2 l=16 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
 
 * wire
 cw_pg pg vss 5f

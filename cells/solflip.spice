@@ -15,7 +15,7 @@ xnvc p n vss nvc
 xbank p n c1a c1b c2a c2b c3a c3b c4a c4b sw0 sw1 sw2 sw3 sw4 sw5 sw6 sw7 sw8 sw9 sw10 sw11 sw12 sw13 sw14 sw15 sw16 vrec vss tgbank
 
 * housekeeping
-xbias vrec vss ib_adp ib_adn ib_ro ib_reg bias
+xbias vrec vss ib_adp ib_adn ib_ro ib_reg ib_pk bias
 xro clk_ro vrec vss ib_ro ro
 xreg vrec vss vref ib_reg reg
 

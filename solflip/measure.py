@@ -23,6 +23,7 @@ WINDOW_S = 2e-3
 # Switching edges couple spikes of tens of uA into the pass devices for a nanosecond or so, so both rules
 # use charge or an average rather than a single sample.
 HELD_OFF_C = 0.1e-9
+MIN_CLOCK_CYCLES = 500
 ONSET_A = 1e-6
 ONSET_AVERAGE_S = 10e-6
 
@@ -144,6 +145,36 @@ def window(data, vdd):
     return figures
 
 
+def clock_runts(time, level, vdd):
+    """Count the runts of a clock: intervals between rising edges at vdd/2 shorter than a quarter of the
+    median period, and excursions that leave a quarter of the swing from one rail and come back to it
+    without reaching three quarters. Returns (cycles, median period, short intervals, partial pulses)."""
+    edges = waveforms.crossings(time, level, vdd / 2, +1)
+    if len(edges) < MIN_CLOCK_CYCLES + 1:
+        raise WaveformError(f"{max(len(edges) - 1, 0)} clock cycles, fewer than {MIN_CLOCK_CYCLES}")
+    intervals = np.diff(edges)
+    median = float(np.median(intervals))
+    short = int(np.count_nonzero(intervals < median / 4))
+
+    low, high = 0.25 * vdd, 0.75 * vdd
+    partial, rail, away = 0, None, False
+    for value in level:
+        here = "low" if value <= low else ("high" if value >= high else None)
+        if here is None:
+            away = rail is not None
+        else:
+            partial += int(away and here == rail)
+            rail, away = here, False
+    return len(intervals), median, short, partial
+
+
+def ro(data, vdd):
+    """Clock at the sequencer's input: frequency from the median period, and its runts."""
+    cycles, median, short, partial = clock_runts(data["time"], data["v(clkb)"], vdd)
+    return {"cycles": cycles, "f_median_khz": 1e-3 / median, "short_intervals": short, "partial_pulses": partial,
+            "runts": short + partial}
+
+
 WINDOW_COLUMNS = ["v(p)", "v(n)", "v(vrec)", "i(vcl)", "i(vmotional)", "i_adp", "i_adn", "v(xcore.hold_sw)",
                   "v(clk)"] + [f"v(xcore.sw{index})" for index in range(17)]
 
@@ -174,7 +205,11 @@ def _window(folder):
     return window(waveforms.read(folder / "window.txt", WINDOW_COLUMNS), _vdd())
 
 
-BENCHES = {"window": _window}
+def _ro(folder):
+    return ro(waveforms.read(folder / "ro.txt", ["v(clkb)"]), _vdd())
+
+
+BENCHES = {"window": _window, "ro": _ro}
 
 if __name__ == "__main__":
     sys.exit(main(sys.argv))
