@@ -26,10 +26,10 @@ cfly4 c4a c4b 100n
 vvref vref_source 0 {vref_level}
 rvref vref_source vref 100k
 
-xcore p n vrec 0 c1a c1b c2a c2b c3a c3b c4a c4b vref clk cond_p cond_n hold
+xcore p n vrec 0 c1a c1b c2a c2b c3a c3b c4a c4b vref clk cond_p cond_n rise_p rise_n hold
 + s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 s16 solflip_core
-xsequencer clk en mode cond_p cond_n hold s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 s16 vrec 0
-+ sequencer_cells
+xsequencer clk en mode cond_p cond_n rise_p rise_n hold s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 s16
++ vrec 0 sequencer_cells
 
 * system pins
 ven en_source 0 pwl(0 0 5u 0 5.02u {vdd})
@@ -40,7 +40,11 @@ rmode mode_source mode 1k
 .control
 set num_threads=1
 save i(vmeter) v(clk) v(vrec_source) @m.xcore.xreg.xshunt.xms.msky130_fd_pr__nfet_01v8[id]
-tran 0.1u 200u 0 0.5u
++ v(hold) v(s0) v(s1) v(s2) v(s3) v(s4) v(s5) v(s6) v(s7) v(s8) v(s9) v(s10) v(s11) v(s12) v(s13) v(s14) v(s15) v(s16)
+
+* The kit cells need a step that resolves their edges. With 0.5 us steps Newton lands the latches of the
+* idle sequencer in either state, and hold and the switches pulse with no cond at all.
+tran 20n 200u 0 20n
 meas tran supply_avg avg i(vmeter) from=100u to=200u
 let p_uw = supply_avg * v(vrec_source)[0] * 1e6
 let i_na = supply_avg * 1e9
@@ -58,4 +62,15 @@ meas tran clock_start when v(clk)=$&half rise=2 from=100u
 meas tran clock_stop when v(clk)=$&half rise=7 from=100u
 let clock_khz = 5 / (clock_stop - clock_start) * 1e-3
 echo "clock_khz = $&clock_khz"
+
+* every edge of hold and the switch drives after reset; the power holds only where there are none
+let awake = time gt 6u
+let edges = 0
+foreach signal hold s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 s16
+  let high = v($signal) gt half
+  let last = length(high) - 1
+  let moved = abs(high[1,last] - high[0,last - 1]) * awake[1,last]
+  let edges = edges + floor(mean(moved) * last + 0.5)
+end
+echo "edges = $&edges"
 .endc

@@ -1,68 +1,21 @@
 * Solflip window: one SSHC flip at a zero crossing of the loaded transducer, whole IP in transistors
-.include ../cells/solflip.spice
-.include ../cells/tgbank.spice
+* transducer and flying capacitors preset to their loaded steady state at the corner's vrec
 .include window_presets.inc
-
-.param rl = 1e12
-.param vref_level = {(vdd + 0.06) / 2}
-
-* Van Dyke transducer, preset to its loaded steady state
-* The run starts from initial conditions (uic), because an operating point cannot hold the motional
-* current, and step sources that preset it stalled the first time steps. The blocks start from rest.
-vdrive dr0 n sin(0 {amp} 100 0 0 {phase_deg})
-rm dr0 dr1 30k
-lm dr1 dr2 478 ic={im0}
-cm dr2 dr3 5.3n ic={vcm0}
-vmotional dr3 p 0
-cpeh p n 100n
-
-* flying capacitors
-cfly1 c1a c1b 100n
-cfly2 c2a c2b 100n
-cfly3 c3a c3b 100n
-cfly4 c4a c4b 100n
-
-* load and reference
-vcl vrec cl_top 0
-ccl cl_top 0 10u
-rload vrec 0 {rl}
-vvref vref_source 0 {vref_level}
-rvref vref_source vref 100k
-
-xcore p n vrec 0 c1a c1b c2a c2b c3a c3b c4a c4b vref clk cond_p cond_n hold
-+ s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 s16 solflip_core
-
-* system pins
-ven en_source 0 pwl(0 0 2u 0 2.02u {vdd})
-ren en_source en 1k
-vmode mode_source 0 {vdd}
-rmode mode_source mode 1k
-
-* sequencer in Icarus
-aadc [en mode cond_n cond_p clk] [d_en d_mode d_cond_n d_cond_p d_clk] to_logic
-.model to_logic adc_bridge in_low={vdd / 2} in_high={vdd / 2} rise_delay=1n fall_delay=1n
-aseq [d_en d_mode d_cond_n d_cond_p d_clk]
-+ [d_hold d_s16 d_s15 d_s14 d_s13 d_s12 d_s11 d_s10 d_s9 d_s8 d_s7 d_s6 d_s5 d_s4 d_s3 d_s2 d_s1 d_s0] sequencer
-.model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sequencer.vvp"]
-adac [d_hold d_s0 d_s1 d_s2 d_s3 d_s4 d_s5 d_s6 d_s7 d_s8 d_s9 d_s10 d_s11 d_s12 d_s13 d_s14 d_s15 d_s16]
-+ [hold s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 s16] to_analog
-.model to_analog dac_bridge out_low=0 out_high={vdd} out_undef={vdd / 2} t_rise=2n t_fall=2n
-
-.ic v(p)={vpeh0} v(n)=0 v(vrec)={vdd} v(cl_top)={vdd}
-+ v(c1a)={vfly1} v(c1b)=0 v(c2a)={vfly2} v(c2b)=0 v(c3a)={vfly3} v(c3b)=0 v(c4a)={vfly4} v(c4b)=0
+.include whole_ip.inc
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(p) v(n) v(vrec) i(vcl) i(vmotional) v(clk) v(xcore.hold_sw)
+save v(p) v(n) v(vrec) i(vcl) i(vmotional) v(clk) v(xcore.hold_sw) v(cond_p) v(cond_n) v(rise_p) v(rise_n)
 + v(xcore.sw0) v(xcore.sw1) v(xcore.sw2) v(xcore.sw3) v(xcore.sw4) v(xcore.sw5) v(xcore.sw6) v(xcore.sw7) v(xcore.sw8)
 + v(xcore.sw9) v(xcore.sw10) v(xcore.sw11) v(xcore.sw12) v(xcore.sw13) v(xcore.sw14) v(xcore.sw15) v(xcore.sw16)
 + i(v.xcore.vsense_adp) i(v.xcore.vsense_adn)
 tran 0.2u 4m 0 2u uic
 let i_adp = i(v.xcore.vsense_adp)
 let i_adn = i(v.xcore.vsense_adn)
-wrdata window.txt v(p) v(n) v(vrec) i(vcl) i(vmotional) i_adp i_adn v(xcore.hold_sw) v(clk)
+wrdata window.txt v(p) v(n) v(vrec) i(vcl) i(vmotional) i_adp i_adn v(xcore.hold_sw) v(clk) v(cond_p) v(cond_n)
++ v(rise_p) v(rise_n)
 + v(xcore.sw0) v(xcore.sw1) v(xcore.sw2) v(xcore.sw3) v(xcore.sw4) v(xcore.sw5) v(xcore.sw6) v(xcore.sw7) v(xcore.sw8)
 + v(xcore.sw9) v(xcore.sw10) v(xcore.sw11) v(xcore.sw12) v(xcore.sw13) v(xcore.sw14) v(xcore.sw15) v(xcore.sw16)
 .endc

@@ -29,8 +29,10 @@ xr10 r9 vss vss sky130_fd_pr__res_high_po_0p35 l=225
 
 * Start-up
 * x starts at 0 on the cap and holds xms on until the core runs, then xmx
-* charges x to vrec and xms carries no current.
-xms ng x vrec vrec sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+* charges x to vrec and xms carries no current. After a dip, x only falls to
+* the dip level, so xms is low Vt and still injects at vrec - 0.6 V (slow_cold);
+* its length keeps the off-leakage into ng at 0.3% at fast_hot.
+xms ng x vrec vrec sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 nf=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
 xmx x pg vrec vrec sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xcx x vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 

@@ -1,7 +1,7 @@
 * Solflip analog core: the leaf blocks, the switch bank and the kit buffers at the sequencer's edge
 * Included by the benches; the sequencer itself is a d_cosim instance or its kit-cell netlist beside it.
 
-.subckt solflip_core p n vrec vss c1a c1b c2a c2b c3a c3b c4a c4b vref clk cond_p cond_n hold s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 s16
+.subckt solflip_core p n vrec vss c1a c1b c2a c2b c3a c3b c4a c4b vref clk cond_p cond_n rise_p rise_n hold s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 s16
 
 * rectifier
 * The zero-volt sources carry each diode's output current, so benches read it by name.
@@ -19,10 +19,15 @@ xbias vrec vss ib_adp ib_adn ib_ro ib_reg ib_pk bias
 xro clk_ro vrec vss ib_ro ro
 xreg vrec vss vref ib_reg reg
 
+* idle trigger, reset while hold is high
+xpkd p n vrec vss ib_pk hold_sw rise_p_pk rise_n_pk pkd
+
 * sequencer inputs
 xbuf_clk clk_ro vss vss vrec vrec clk sky130_fd_sc_hd__buf_1
 xbuf_cond_p cond_p_ad vss vss vrec vrec cond_p sky130_fd_sc_hd__buf_1
 xbuf_cond_n cond_n_ad vss vss vrec vrec cond_n sky130_fd_sc_hd__buf_1
+xbuf_rise_p rise_p_pk vss vss vrec vrec rise_p sky130_fd_sc_hd__buf_1
+xbuf_rise_n rise_n_pk vss vss vrec vrec rise_n sky130_fd_sc_hd__buf_1
 
 * sequencer outputs
 xbuf_hold hold vss vss vrec vrec hold_sw sky130_fd_sc_hd__buf_1

@@ -1,6 +1,8 @@
 // Flip sequencer of the SSHC rectifier.
 // Idle, it watches both comparators: once a diode has conducted since the last flip and its cond has then
 // been low for 16 clock cycles, the trigger fires, the polarity is taken from that diode and mode is sampled.
+// While no diode has conducted since the last flip (or since reset), the peak detector's rise_p and rise_n
+// take the place of cond, so a flip also starts 16 cycles after a piezo node stops rising.
 // A flip then holds both pass devices off and steps through nine phases of four cycles (one phase, the
 // short, in Switch-only mode). Each phase closes its switches half a cycle after it starts and opens them
 // half a cycle before it ends. The phase logic runs on a gated clock, so only the trigger logic is clocked
@@ -14,6 +16,8 @@ module sequencer (
     input  logic        mode,     // 1 SSHC, 0 Switch-only
     input  logic        cond_p,
     input  logic        cond_n,
+    input  logic        rise_p,
+    input  logic        rise_n,
     output logic        hold,
     output logic [16:0] s
 );
@@ -22,26 +26,35 @@ module sequencer (
     localparam logic [3:0] SHORT_PHASE = 4'd4;
     localparam logic [3:0] LAST_PHASE = 4'd8;
 
-    // cond synchronizers
-    logic [1:0] sync_p, sync_n;
+    // cond and rise synchronizers
+    logic [1:0] sync_p, sync_n, sync_rise_p, sync_rise_n;
     always_ff @(posedge clk or negedge en)
         if (!en) begin
-            sync_p <= '0;
-            sync_n <= '0;
+            sync_p      <= '0;
+            sync_n      <= '0;
+            sync_rise_p <= '0;
+            sync_rise_n <= '0;
         end else begin
-            sync_p <= {sync_p[0], cond_p};
-            sync_n <= {sync_n[0], cond_n};
+            sync_p      <= {sync_p[0], cond_p};
+            sync_n      <= {sync_n[0], cond_n};
+            sync_rise_p <= {sync_rise_p[0], rise_p};
+            sync_rise_n <= {sync_rise_n[0], rise_n};
         end
 
     logic conducting_p, conducting_n;
     assign conducting_p = sync_p[1];
     assign conducting_n = sync_n[1];
 
+    // A node's rise counts only while no diode has conducted since the last flip (idle).
+    logic idle, active_p, active_n;
+    assign active_p = conducting_p || (idle && sync_rise_p[1]);
+    assign active_n = conducting_n || (idle && sync_rise_n[1]);
+
     // trigger
     logic       armed, from_p, busy, done;
     logic [3:0] quiet;
     logic       trigger;
-    assign trigger = armed && !busy && !conducting_p && !conducting_n && quiet == 4'(QUIET_CYCLES - 1);
+    assign trigger = armed && !busy && !active_p && !active_n && quiet == 4'(QUIET_CYCLES - 1);
 
     always_ff @(posedge clk or negedge en)
         if (!en) begin
@@ -49,17 +62,23 @@ module sequencer (
             from_p <= 1'b0;
             quiet  <= '0;
             busy   <= 1'b0;
+            idle   <= 1'b1;
         end else begin
             if (busy) begin
                 armed <= 1'b0;
                 quiet <= '0;
-            end else if (conducting_p || conducting_n) begin
+            end else if (active_p || active_n) begin
                 armed  <= 1'b1;
-                from_p <= conducting_p;
+                from_p <= active_p;
                 quiet  <= '0;
             end else if (armed && !trigger) begin
                 quiet <= quiet + 4'd1;
             end
+
+            if (conducting_p || conducting_n)
+                idle <= 1'b0;
+            else if (done)
+                idle <= 1'b1;
 
             if (trigger)
                 busy <= 1'b1;

@@ -24,6 +24,8 @@ WINDOW_S = 2e-3
 # use charge or an average rather than a single sample.
 HELD_OFF_C = 0.1e-9
 MIN_CLOCK_CYCLES = 500
+WINDOW_CLOCK_CYCLES = 100
+C_PEH = 100e-9
 ONSET_A = 1e-6
 ONSET_AVERAGE_S = 10e-6
 
@@ -77,6 +79,24 @@ def sustained_onset(time, current, start):
     return []
 
 
+def flip_efficiency(before, after, motional_charge, c_peh=C_PEH):
+    """|V_after|/|V_before| in percent, as measured and with the motional charge that flowed into p during
+    the flip taken off V_after as if it had all stayed on C_peh (the switch network alone)."""
+    net = after - motional_charge / c_peh
+    return 100 * abs(after) / abs(before), 100 * abs(net) / abs(before)
+
+
+def idle_triggers(flips, conducting):
+    """Flips that no conduction preceded: a flip counts when no interval of conducting (either diode's cond)
+    overlaps the time since the end of the previous flip, or since the start of the run for the first."""
+    count, since = 0, float("-inf")
+    for start, end in flips:
+        if not any(rise < start and fall > since for rise, fall in conducting):
+            count += 1
+        since = end
+    return count
+
+
 def window(data, vdd):
     """Figures of one flip at a zero crossing; see doc/benches.rst for each rule."""
     t = data["time"]
@@ -102,9 +122,13 @@ def window(data, vdd):
     figures["q_rev_p_nc"], figures["q_rev_n_nc"] = reverse["adp"], reverse["adn"]
     figures["q_rev_nc"] = waveforms.worst(reverse)[1]
     figures["overlaps"] = overlaps(t, switches, threshold)
+    cycles, median, short, partial = clock_runts(t, data["v(clk)"], vdd, WINDOW_CLOCK_CYCLES)
+    figures["clock_runts"] = short + partial
 
     flips = on_intervals(t, hold, threshold)
     figures["flips"] = len(flips)
+    conducting = on_intervals(t, data["v(cond_p)"], threshold) + on_intervals(t, data["v(cond_n)"], threshold)
+    figures["idle_triggers"] = idle_triggers(flips, conducting)
     if not flips:
         figures["works"] = 0
         figures["sequence_ok"] = 0
@@ -112,7 +136,8 @@ def window(data, vdd):
     start, end = flips[0]
     before, after = waveforms.value_at(t, v_pn, start), waveforms.value_at(t, v_pn, end)
     figures["v_before_v"], figures["v_after_v"] = before, after
-    figures["flip_eff_pct"] = 100 * abs(after) / abs(before)
+    figures["flip_eff_pct"], figures["flip_eff_net_pct"] = flip_efficiency(
+        before, after, waveforms.integral(t, motional, start, end))
     figures["trigger_lag_us"] = (start - zero) * 1e6
     figures["vrec_flip_v"] = waveforms.value_at(t, data["v(vrec)"], start)
 
@@ -145,13 +170,45 @@ def window(data, vdd):
     return figures
 
 
-def clock_runts(time, level, vdd):
+def idle_start(data, vdd):
+    """Figures of a start from the open-circuit state: the first flip, and the conduction that it brings."""
+    t = data["time"]
+    v_pn = data["v(p)"] - data["v(n)"]
+    threshold = vdd / 2
+    flips = on_intervals(t, data["v(xcore.hold_sw)"], threshold)
+    figures = {"flips": len(flips)}
+    if not flips:
+        figures["works"] = 0
+        return figures
+    first_start, first_end = flips[0]
+    figures["first_flip_ms"] = first_start * 1e3
+    before = waveforms.value_at(t, v_pn, first_start)
+    after = waveforms.value_at(t, v_pn, first_end)
+    figures["v_before_v"], figures["v_after_v"] = before, after
+    figures["flip_eff_pct"] = 100 * abs(after) / abs(before)
+    peak = t[:np.searchsorted(t, first_start)]
+    if len(peak):
+        extreme = np.argmax(np.abs(v_pn[:len(peak)]))
+        figures["flip_after_peak_us"] = (first_start - t[extreme]) * 1e6
+
+    other = data["i_adn"] if before > 0 else data["i_adp"]
+    onset = sustained_onset(t, other, first_end)
+    later = [flip for flip in flips[1:] if not onset or flip[0] < onset[0]]
+    figures["flips_before_onset"] = 1 + len(later)
+    if onset:
+        figures["onset_ms"] = onset[0] * 1e3
+        figures["q_cl_nc"] = waveforms.integral(t, data["i(vcl)"], onset[0], float(t[-1])) * 1e9
+    figures["works"] = int(after * before < 0 and bool(onset) and not later and figures.get("q_cl_nc", 0) > 0)
+    return figures
+
+
+def clock_runts(time, level, vdd, min_cycles=MIN_CLOCK_CYCLES):
     """Count the runts of a clock: intervals between rising edges at vdd/2 shorter than a quarter of the
     median period, and excursions that leave a quarter of the swing from one rail and come back to it
     without reaching three quarters. Returns (cycles, median period, short intervals, partial pulses)."""
     edges = waveforms.crossings(time, level, vdd / 2, +1)
-    if len(edges) < MIN_CLOCK_CYCLES + 1:
-        raise WaveformError(f"{max(len(edges) - 1, 0)} clock cycles, fewer than {MIN_CLOCK_CYCLES}")
+    if len(edges) < min_cycles + 1:
+        raise WaveformError(f"{max(len(edges) - 1, 0)} clock cycles, fewer than {min_cycles}")
     intervals = np.diff(edges)
     median = float(np.median(intervals))
     short = int(np.count_nonzero(intervals < median / 4))
@@ -176,7 +233,7 @@ def ro(data, vdd):
 
 
 WINDOW_COLUMNS = ["v(p)", "v(n)", "v(vrec)", "i(vcl)", "i(vmotional)", "i_adp", "i_adn", "v(xcore.hold_sw)",
-                  "v(clk)"] + [f"v(xcore.sw{index})" for index in range(17)]
+                  "v(clk)", "v(cond_p)", "v(cond_n)"] + [f"v(xcore.sw{index})" for index in range(17)]
 
 
 def main(argv):
@@ -209,7 +266,14 @@ def _ro(folder):
     return ro(waveforms.read(folder / "ro.txt", ["v(clkb)"]), _vdd())
 
 
-BENCHES = {"window": _window, "ro": _ro}
+START_COLUMNS = ["v(p)", "v(n)", "v(vrec)", "i(vcl)", "i_adp", "i_adn", "v(xcore.hold_sw)"]
+
+
+def _start(folder):
+    return idle_start(waveforms.read(folder / "start.txt", START_COLUMNS), _vdd())
+
+
+BENCHES = {"window": _window, "ro": _ro, "start": _start}
 
 if __name__ == "__main__":
     sys.exit(main(sys.argv))

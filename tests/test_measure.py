@@ -54,6 +54,10 @@ def test_negative_integral_counts_only_reverse_charge():
 
 # worst-case picks
 
+def square_clock(time, frequency, vdd=1.5):
+    return vdd * (np.sin(2 * math.pi * frequency * time) > 0)
+
+
 def synthetic_window(reverse_p, reverse_n):
     """A window with no flip: the motional current crosses zero at 0.5 ms, and each diode carries one
     reverse pulse of the given charge (C) inside the 2 ms after it."""
@@ -61,7 +65,8 @@ def synthetic_window(reverse_p, reverse_n):
     data = {"time": time, "v(p)": np.full_like(time, 1.5), "v(n)": np.zeros_like(time),
             "v(vrec)": np.full_like(time, 1.5), "i(vcl)": np.zeros_like(time),
             "i(vmotional)": 15e-6 * np.cos(2 * math.pi * 100 * time + math.pi / 2 - 2 * math.pi * 100 * 0.5e-3),
-            "v(xcore.hold_sw)": np.zeros_like(time), "v(clk)": np.zeros_like(time)}
+            "v(xcore.hold_sw)": np.zeros_like(time), "v(clk)": square_clock(time, 125e3),
+            "v(cond_p)": np.zeros_like(time), "v(cond_n)": np.zeros_like(time)}
     for index in range(17):
         data[f"v(xcore.sw{index})"] = np.zeros_like(time)
     for name, charge, centre in (("i_adp", reverse_p, 1.0e-3), ("i_adn", reverse_n, 1.5e-3)):
@@ -96,6 +101,109 @@ def test_overlaps_count_separate_stretches_of_two_pairs():
     switches[5][4] = 0
     switches[3][9] = 0
     assert measure.overlaps(time, switches, 0.75) == 0
+
+
+# flip efficiency net of the motional charge
+
+def test_net_flip_efficiency_takes_the_motional_charge_off_v_after():
+    # 1.5 V flipped to -1.0 V while 3 nC left p: 66.67 % as measured, and -0.97 V, 64.67 %, from the
+    # network alone. A swapped sign would give 68.67 %, a factor of 2 62.67 %.
+    measured, net = measure.flip_efficiency(1.5, -1.0, -3e-9)
+    assert measured == pytest.approx(66.667, abs=1e-3)
+    assert net == pytest.approx(64.667, abs=1e-3)
+    # The same flip the other way round: n was high and 3 nC flowed into p.
+    assert measure.flip_efficiency(-1.5, 1.0, 3e-9) == pytest.approx((66.667, 64.667), abs=1e-3)
+
+
+def test_window_prints_both_flip_efficiencies():
+    time = np.linspace(0, 4e-3, 40001)
+    data = synthetic_window(0.0, 0.0)
+    data = {name: np.interp(time, data["time"], values) for name, values in data.items()}
+    data["time"] = time
+    flip = (time >= 1.0e-3) & (time < 1.3e-3)
+    data["v(xcore.hold_sw)"] = np.where(flip, 1.5, 0.0)
+    data["v(p)"] = np.where(time < 1.0e-3, 1.5, np.where(time < 1.3e-3, 1.5 - (time - 1.0e-3) / 0.3e-3 * 2.5, 0.0))
+    data["v(n)"] = np.where(time < 1.3e-3, 0.0, 1.0)
+    # -10 uA for the whole 300 us flip: 3 nC out of p
+    data["i(vmotional)"] = np.where(time < 0.5e-3, 10e-6, -10e-6)
+    figures = measure.window(data, vdd=1.5)
+    assert figures["flip_eff_pct"] == pytest.approx(66.67, abs=0.05)
+    assert figures["flip_eff_net_pct"] == pytest.approx(64.67, abs=0.05)
+
+
+# idle triggers
+
+@pytest.mark.parametrize("conducting, count", [
+    ([(0.1, 0.4)], 1),              # conduction before the first flip only: the second is idle
+    ([(0.1, 0.4), (1.2, 1.5)], 0),  # conduction before each flip
+    ([(1.2, 1.5)], 1),              # the first flip had none before it
+    ([], 2),
+])
+def test_idle_triggers_count_flips_with_no_conduction_since_the_last(conducting, count):
+    flips = [(0.5, 0.8), (2.0, 2.3)]
+    assert measure.idle_triggers(flips, conducting) == count
+    # a conduction inside a flip does not count for the next one
+    assert measure.idle_triggers(flips, [(0.1, 0.4), (0.6, 0.7)]) == 1
+
+
+# clock runts
+
+def test_clean_clock_has_no_runts():
+    time = np.arange(0, 4.2e-3, 20e-9)
+    assert measure.ro({"time": time, "v(clkb)": square_clock(time, 125e3)}, 1.5)["runts"] == 0
+
+
+@pytest.mark.parametrize("level, short, partial", [(0.0, 1, 0), (0.6, 1, 1), (1.0, 0, 1)])
+def test_a_dip_in_the_high_phase_is_a_runt(level, short, partial):
+    # A dip of 0.2 us in the high half at 1.5 V: to 0 V (a full extra edge), to 0.6 V (crosses mid-rail,
+    # stays short of the low quarter) and to 1.0 V (stays above mid-rail but leaves the high quarter).
+    time = np.arange(0, 4.2e-3, 20e-9)
+    clock = square_clock(time, 125e3)
+    dip = (time > 2.0e-3 + 1e-6) & (time < 2.0e-3 + 1.2e-6)
+    clock[dip] = level
+    figures = measure.ro({"time": time, "v(clkb)": clock}, 1.5)
+    assert (figures["short_intervals"], figures["partial_pulses"]) == (short, partial)
+    assert figures["f_median_khz"] == pytest.approx(125, rel=1e-3)
+
+
+def test_too_few_clock_cycles_are_refused():
+    time = np.arange(0, 1e-3, 20e-9)
+    with pytest.raises(WaveformError, match="fewer than 500"):
+        measure.ro({"time": time, "v(clkb)": square_clock(time, 125e3)}, 1.5)
+
+
+# start from the open-circuit state
+
+def synthetic_start(flip_at=1.2e-3, onset_at=3.4e-3, second_flip=None):
+    time = np.linspace(0, 5e-3, 5001)
+    v_pn = np.where(time < flip_at, 1.5 * np.cos(2 * math.pi * 100 * (time - 1e-3)), -0.5 - (time - flip_at) * 500)
+    v_pn = np.maximum(v_pn, -1.815)
+    hold = np.where((time >= flip_at) & (time < flip_at + 0.3e-3), 1.8, 0.0)
+    if second_flip:
+        hold[(time >= second_flip) & (time < second_flip + 0.3e-3)] = 1.8
+    forward = np.where(time >= onset_at, 30e-6, 0.0)
+    return {"time": time, "v(p)": np.maximum(v_pn, 0), "v(n)": np.maximum(-v_pn, 0), "v(vrec)": np.full_like(time, 1.8),
+            "i(vcl)": forward, "i_adp": np.zeros_like(time), "i_adn": forward, "v(xcore.hold_sw)": hold}
+
+
+def test_start_reports_the_first_flip_and_the_conduction_after_it():
+    figures = measure.idle_start(synthetic_start(), vdd=1.8)
+    assert figures["first_flip_ms"] == pytest.approx(1.2, abs=0.002)
+    assert figures["flip_after_peak_us"] == pytest.approx(200, abs=2)
+    assert figures["onset_ms"] == pytest.approx(3.4, abs=0.01)
+    assert figures["works"] == 1
+
+
+def test_start_without_a_flip_prints_no_flip_time():
+    data = synthetic_start()
+    data["v(xcore.hold_sw)"] = np.zeros_like(data["time"])
+    figures = measure.idle_start(data, vdd=1.8)
+    assert figures["works"] == 0 and "first_flip_ms" not in figures
+
+
+def test_a_second_flip_before_conduction_is_not_a_start():
+    figures = measure.idle_start(synthetic_start(second_flip=2.5e-3), vdd=1.8)
+    assert figures["flips_before_onset"] == 2 and figures["works"] == 0
 
 
 # missing or garbled input

@@ -34,6 +34,14 @@ def convert(netlist, top, ports):
     names = {}
     for pin, bit in pins:
         names.setdefault(bit, pin)
+    # Registers and named wires keep their RTL names (busy, quiet1), so benches can probe them.
+    for name, wire in sorted(module["netnames"].items()):
+        if name.startswith("$") or wire.get("hide_name"):
+            continue
+        clean = re.sub(r"[^A-Za-z0-9_]", "_", name)
+        for index, bit in enumerate(wire["bits"]):
+            if isinstance(bit, int):
+                names.setdefault(bit, clean if len(wire["bits"]) == 1 else f"{clean}{index}")
 
     def net(bit):
         if bit in ("0", "x", "z"):

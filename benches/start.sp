@@ -1,0 +1,17 @@
+* Solflip start: the whole IP from the open-circuit steady state, no conduction since reset
+* V(p) - V(n) peaks t_peak into the run below the clamp, so only the idle trigger can start a flip.
+.include start_presets.inc
+.param vfly1 = 0 vfly2 = 0 vfly3 = 0 vfly4 = 0
+.include whole_ip.inc
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(p) v(n) v(vrec) i(vcl) v(clk) v(xcore.hold_sw) v(cond_p) v(cond_n) v(rise_p) v(rise_n)
++ i(v.xcore.vsense_adp) i(v.xcore.vsense_adn)
+tran 0.2u 5m 0 2u uic
+let i_adp = i(v.xcore.vsense_adp)
+let i_adn = i(v.xcore.vsense_adn)
+wrdata start.txt v(p) v(n) v(vrec) i(vcl) i_adp i_adn v(xcore.hold_sw) v(clk) v(cond_p) v(cond_n) v(rise_p) v(rise_n)
+.endc
