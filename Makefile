@@ -6,7 +6,7 @@ CONFIG := signoff/solflip.toml
 # tools/setup.sh makes the Python environment, and the benches' post scripts find it first
 export PATH := $(CURDIR)/build/venv/bin:$(PATH)
 
-.PHONY: all rtl synth window test signoff tables clean
+.PHONY: all rtl synth window test signoff tables crossings clean
 
 all: rtl synth
 
@@ -37,6 +37,11 @@ test: all
 
 signoff: all
 	signoff run $(CONFIG)
+
+# block benches at the corner crossings, outside CI; the table is written even when a row misses
+crossings: all
+	signoff run tools/crossings/crossings.toml; status=$$?; \
+	python3 tools/crossings/table.py build/signoff/crossings doc/crossings.md && exit $$status
 
 # generated sizing tables, committed
 tables:

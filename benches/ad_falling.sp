@@ -3,7 +3,9 @@ Solflip active diode on the falling half of the loaded motional current
 * loaded motional current peak at the corner's vrec
 .param ipk = {vdd < 1.35 ? 58u : (vdd > 1.65 ? 39u : 47u)}
 
-xad in out 0 ib hold cond ad
+* The sense source carries the diode's output current, forward positive.
+xad in outd 0 ib hold cond ad
+vsense outd out 0
 
 * from the peak at 0 to the zero crossing at 2.5 ms and on to 3.5 ms
 iin 0 in sin(0 {ipk} 100 0 0 90)
@@ -17,12 +19,16 @@ cl out 0 10u
 ibias out ib 20n
 vhold hold 0 0
 
+* Gear integration: under the trapezoidal method the current through vsense into C_L rings point
+* to point, and the reverse-charge integral below takes only its positive part.
+.option method=gear
+
 * kit buffer as the sequencer's load on cond
 xbuf cond 0 0 out out condbuf sky130_fd_sc_hd__buf_1
 
 .control
 set num_threads=1
-save in out cond @m.xad.xpass.msky130_fd_pr__pfet_01v8[id]
+save in out cond i(vsense)
 tran 1u 3.5m
 let half = v(out)[0]/2
 let t_zero = 2.5m
@@ -32,8 +38,10 @@ if t_fall > 0
   echo "cond_lead_us = $&cond_lead_us"
 end
 
-* reverse charge after the zero crossing, forward current is -id
-let irev = @m.xad.xpass.msky130_fd_pr__pfet_01v8[id]
+* reverse charge after the zero crossing
+* Not from the pass device's @m[id], which ngspice gives the same sign in both directions.
+* Like the window's figure, it includes the comparator's own draw from out.
+let irev = -i(vsense)
 let qv = integ(irev*(irev gt 0)*(time gt t_zero))
 let q_rev_nc = 1e9*qv[length(qv)-1]
 echo "q_rev_nc = $&q_rev_nc"

@@ -9,10 +9,10 @@ cinj inj gp 1
 vinj inj 0 dc 0 ac 1
 
 * pass device, the same kit device and size as xpass in ad
-xpassb in gp out out sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=8 as=6.5 ad=6.5 ps=50 pd=50
+xpassb in gp out out sky130_fd_pr__pfet_01v8 w=80 l=0.18 nf=16 as=13 ad=13 ps=100 pd=100
 
 * A second pass device with its channel on held nodes restores the gate load on gd.
-xpassl inl gd outl outl sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=8 as=6.5 ad=6.5 ps=50 pd=50
+xpassl inl gd outl outl sky130_fd_pr__pfet_01v8 w=80 l=0.18 nf=16 as=13 ad=13 ps=100 pd=100
 vinl inl 0 {vdd}
 voutl outl 0 {vdd}
 

@@ -42,8 +42,10 @@ set num_threads=1
 save i(vmeter) v(clk) v(vrec_source) @m.xcore.xreg.xshunt.xms.msky130_fd_pr__nfet_01v8[id]
 + v(hold) v(s0) v(s1) v(s2) v(s3) v(s4) v(s5) v(s6) v(s7) v(s8) v(s9) v(s10) v(s11) v(s12) v(s13) v(s14) v(s15) v(s16)
 
-* The kit cells need a step that resolves their edges. With 0.5 us steps Newton lands the latches of the
-* idle sequencer in either state, and hold and the switches pulse with no cond at all.
+* The kit cells need a step that resolves their edges, and Gear integration. With 0.5 us steps, and
+* with 20 ns steps under the trapezoidal rule, whose point-to-point ringing reaches the flip-flops, a
+* clock edge lands several latches of the idle sequencer in the wrong state at once.
+option method=gear
 tran 20n 200u 0 20n
 meas tran supply_avg avg i(vmeter) from=100u to=200u
 let p_uw = supply_avg * v(vrec_source)[0] * 1e6

@@ -20,20 +20,23 @@ cseq clkb 0 5f
 
 .control
 set num_threads=1
-save clk vr vring#branch vib#branch
-tran 10n 300u 0 20n
+set wr_singlescale
+set wr_vecnames
+save clk clkb vr vring#branch vib#branch
+
+* 500 cycles after start-up at the slowest corner; 20 ns resolves a runt
+tran 10n 5.5m 0 20n
+wrdata ro.txt v(clkb)
 
 let vmid = 0.5*v(vr)[length(v(vr))-1]
 meas tran t1 when v(clk)=vmid rise=10
-meas tran t2 when v(clk)=vmid rise=30
-let f_khz = 20/(t2 - t1)/1e3
+meas tran t2 when v(clk)=vmid rise=110
+let f_khz = 100/(t2 - t1)/1e3
 meas tran iring avg vring#branch from=t1 to=t2
 meas tran ibias avg vib#branch from=t1 to=t2
 let i_na = (-iring + ibias)*1e9
 let i_ring_na = -iring*1e9
 let ib_na = ibias*1e9
-meas tran clk_high max v(clk) from=t1 to=t2
-meas tran clk_low min v(clk) from=t1 to=t2
 echo "f_khz = $&f_khz"
 echo "i_na = $&i_na"
 echo "i_ring_na = $&i_ring_na"

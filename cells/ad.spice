@@ -1,8 +1,10 @@
 * Solflip active diode: PMOS pass device, common-gate comparator, current-mode gate drive
 
 .subckt ad in out vss ib hold cond
-* pass device, body at out; 40 um at 0.15 um gives about 150 Ohm at slow_cold and 1 nA off at typical
-xpass in gd out out sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=8 as=6.5 ad=6.5 ps=50 pd=50
+* pass device, body at out
+* L = 0.18 rather than 0.15: off-leakage at ff 70 C and 1.8 V falls from 17 nA/um to 0.05 nA/um,
+* and 80 um keeps 144 Ohm at ss 0 C with a 1.2 V gate.
+xpass in gd out out sky130_fd_pr__pfet_01v8 w=80 l=0.18 nf=16 as=13 ad=13 ps=100 pd=100
 xdrive in out vss ib hold cond gd ad_drive
 .ends ad
 
@@ -64,7 +66,8 @@ xmrs k condb kh vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 as=0.12 ad=0.12 p
 xmi1n condb k vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
 xmi1p condb k out out sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 nf=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
 xmi2n cond condb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
-xmi2p cond condb out out sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+* L = 0.2 because the idle output is low, and a 0.15 um PMOS leaks 22 nA/um at ff 70 C
+xmi2p cond condb out out sky130_fd_pr__pfet_01v8 w=1 l=0.2 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
 * wire
 cw_ib ib vss 3f

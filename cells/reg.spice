@@ -28,13 +28,13 @@ xml1 da da vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 nf=1 as=0.29 ad=0.29 ps=2.58 
 xml2 gate da vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
 * Divider by two, each PMOS in its own well
-* l=2 rather than 1 cuts the divider to about 4 nA at tt (8.7 nA at l=1), which
-* keeps OTA and divider inside 60 nA, and the larger area matches better.
-xmd1 mid mid vrec vrec sky130_fd_pr__pfet_01v8 w=10 l=2 nf=1 as=2.9 ad=2.9 ps=20.58 pd=20.58
-xmd2 vss vss mid mid sky130_fd_pr__pfet_01v8 w=10 l=2 nf=1 as=2.9 ad=2.9 ps=20.58 pd=20.58
+* W/L = 0.2 keeps the divider in weak inversion at ff 70 C and 1.8 V (11 nA, against
+* 278 nA at 10/2), and the 80 um2 gate matches better than the first cut.
+xmd1 mid mid vrec vrec sky130_fd_pr__pfet_01v8 w=4 l=20 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xmd2 vss vss mid mid sky130_fd_pr__pfet_01v8 w=4 l=20 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
 
-* The MIM pair keeps the divider at one half well above its own pole, which
-* falls to a few kHz at ss where the diodes carry well under 1 nA.
+* The MIM pair keeps the divider at one half above its own pole, which
+* falls to a few hundred Hz at ss, where the diodes carry about 30 pA.
 xcdt vrec mid sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 xcdb mid vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 

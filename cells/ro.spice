@@ -34,17 +34,38 @@ xip5 r5 r4 sp5 vrec sky130_fd_pr__pfet_01v8 w=0.42 l=1.4 nf=1 as=0.12 ad=0.12 ps
 xin5 r5 r4 sn5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.4 nf=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
 xsn5 sn5 ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
-* Squaring buffer
-* The first stage is starved too, so it draws at most 20 nA while the ring's
-* slow edge crosses mid-rail, and drives only the small gate of the second.
-xspb1 sqp pb vrec vrec sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xspb2 sqp pb vrec vrec sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xipb sq r5 sqp vrec sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
-xinb sq r5 sqn vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
-xsnb1 sqn ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xsnb2 sqn ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xpo clk sq vrec vrec sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
-xno clk sq vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+* Schmitt trigger
+* A starved inverter (20 nA) drives a, and a starved latch (b with a 10 nA
+* keeper) holds a against it. a moves only once the ring node is well past
+* mid-rail, and once b has followed, the keeper pushes the same way, so
+* kickback from the later stages cannot turn an edge back. The feedback ends
+* on a, never on the ring node, which still sees one gate.
+xspa1 sap pb vrec vrec sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xspa2 sap pb vrec vrec sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xipa a r5 sap vrec sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xina a r5 san vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xsna1 san ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xsna2 san ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xspb1 sbp pb vrec vrec sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xspb2 sbp pb vrec vrec sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xipb b a sbp vrec sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xinb b a sbn vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xsnb1 sbn ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xsnb2 sbn ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xspk skp pb vrec vrec sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xipk a b skp vrec sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xink a b skn vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xsnk skn ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+
+* Output driver
+* Starved at 100 nA, so its crowbar lasts only while b slews, and c moves in
+* tens of ns, which keeps the crowbar of the unstarved xpo/xno small.
+xspc scp pb vrec vrec sky130_fd_pr__pfet_01v8 w=10 l=4 nf=1 as=2.9 ad=2.9 ps=20.58 pd=20.58
+xipc c b scp vrec sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xinc c b scn vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xsnc scn ib vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 nf=1 as=2.9 ad=2.9 ps=20.58 pd=20.58
+xpo clk c vrec vrec sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xno clk c vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
 
 * wire
 cw_r1 r1 vss 2f
@@ -52,7 +73,9 @@ cw_r2 r2 vss 2f
 cw_r3 r3 vss 2f
 cw_r4 r4 vss 2f
 cw_r5 r5 vss 2f
-cw_sq sq vss 1f
+cw_a a vss 1f
+cw_b b vss 1f
+cw_c c vss 1f
 cw_pb pb vss 3f
 cw_ib ib vss 3f
 

@@ -4,9 +4,10 @@
 
 * driver, en buffered in two stages
 * enb drives the PMOS, ent the NMOS (about 0.25 pF)
+* xdp2 is off while the switch is open, so it gets L = 0.2: at 0.15 um it leaked 56 nA at ff 70 C.
 xdp1 enb en vrec vrec sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xdn1 enb en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 as=0.15 ad=0.15 ps=1.58 pd=1.58
-xdp2 ent enb vrec vrec sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xdp2 ent enb vrec vrec sky130_fd_pr__pfet_01v8 w=4 l=0.2 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xdn2 ent enb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
 
 * switch

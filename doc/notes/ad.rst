@@ -1,6 +1,63 @@
 Active diode design notes
 =========================
 
+Pass device
+-----------
+The pass device is a standard-Vt PMOS, 80 um at L = 0.18 um in 16 fingers,
+with its body at out. The first cut used 40 um at 0.15 um, which leaked about
+0.3 uA from vrec into the grounded piezo node at fast_hot. Subthreshold leakage
+of the short PMOS falls steeply with length, so a small step in L buys a large
+drop. The table gives one 40 um device (8 fingers) with its gate at out, from
+an ngspice operating point.
+
+=========  ======================  ============================
+L (um)     off at ff 70 C, 1.8 V   on at ss 0 C, 1.2 V gate
+=========  ======================  ============================
+0.15       679 nA                  226 Ohm
+0.16       99 nA                   247 Ohm
+0.17       14 nA                   267 Ohm
+0.18       1.9 nA                  287 Ohm
+0.20       0.08 nA                 339 Ohm
+=========  ======================  ============================
+
+At 0.18 um, 80 um gives 144 Ohm and 3.7 nA. The gate area grows 2.4 times,
+but the regulation loop kept its margin (84, 80 and 89 degrees at 1 uA at
+typical, slow_cold and fast_hot, 127 degrees or more at 60 uA), so the gate
+drive was left as it was. ad_loop copies the device into xpassb and
+xpassl.
+
+The output inverter of the cond buffer (xmi2p) is off while idle, with all of
+vrec across it. It moved from L = 0.15 to 0.2 um, which cut its leakage from
+22 nA to under 0.1 nA at fast_hot.
+
+With the sequencer idle, each active diode now draws 17 nA from vrec at
+fast_hot, most of it the 10 nA comparator branch on out.
+
+Falling current
+---------------
+The ad_falling bench drives the falling half of the loaded motional current
+and runs 10 mismatch samples at each corner. cond falls 31 to 118 us after the
+current's zero crossing, because C_peh still holds in a few mV above out and
+drains forward until the drop reaches the turn-off point. So the printed lead
+is negative, and the configuration lists it under as_printed. Reverse charge
+after the crossing is 0.01 to 0.03 nC, almost all of it the comparator's own
+draw from out.
+
+=========  =====================  ===============
+Corner     cond_lead_us           q_rev_nc
+=========  =====================  ===============
+typical    -76.6 to -39.6         0.011 to 0.014
+slow_cold  -55.6 to -30.6         0.009 to 0.010
+fast_hot   -117.5 to -56.5        0.021 to 0.031
+=========  =====================  ===============
+
+In the window at fast_hot, q_rev_nc reads 0.14 nC (1.0 nC with the first-cut
+pass device). The net charge through each diode in the 2 ms after the
+crossing is only 0.02 to 0.04 nC, which is its own 17 nA draw. The rest is
+point-to-point ringing of the sense current under the trapezoidal method,
+which the window's negative-part integral rectifies. At slow_cold it reads
+0.02 nC.
+
 Loop gain at 60 uA
 ------------------
 The first gate drive had a 20 times mirror onto a gate diode at 0.15 um, and the
@@ -22,3 +79,25 @@ Reverse charge integral
 -----------------------
 A meas integ on a vector made by let is not found, and '>' inside .control is a
 redirect. The falling bench integrates with integ() and the gt operator.
+
+Pass-device leakage at fast_hot
+-------------------------------
+The first cut's pass device (40 um at 0.15 um) leaked about 0.3 uA a diode at
+ff, 70 C and 1.8 V, which was most of the idle power there and most of the
+1.0 nC reverse charge in the window. The 0.15 um PMOS has strong drain-induced
+barrier lowering. The device is now 80 um at 0.18 um (3.7 nA off, 144 Ohm on).
+
+Reverse charge sign
+-------------------
+The falling bench took reverse current from the pass device's @m[id], taking
+positive id as reverse. ngspice gives id the same sign for both directions of
+a PMOS, so the figure was the forward tail after the zero crossing. The bench
+now reads a zero-volt source in series with the diode's output.
+
+Ringing in the sense current
+----------------------------
+With the sense source in series with C_L, the trapezoidal method made the
+current ring from point to point by a few hundred nA, and the reverse-charge
+integral, which takes only the positive part, turned that into up to 0.14 nC.
+The bench now uses Gear integration, which gives a steady 11 nA after
+turn-off at fast_hot (the comparator's own draw).

@@ -3,33 +3,99 @@ Ring oscillator
 
 The clock is a five-stage current-starved ring. The 20 nA unit from the bias
 cell is mirrored to 10 nA into every stage on both sides, and minimum-width
-l=1.4 inverters put about 5 fF on each ring node, which sets 125 kHz at 1.5 V.
-A squaring buffer, whose first stage is starved at 20 nA, turns the slow ring
-edge into a rail-to-rail clk.
+l=1.4 inverters put about 5 fF on each ring node, which sets about 125 kHz at
+1.5 V. The frequency stays flat over corners because the bias current and the
+supply move together (f goes as I/CV).
+
+The last ring node (r5) slews over a microsecond or more, so it is squared by
+a Schmitt trigger built from starved stages. A starved inverter (20 nA a side)
+drives node a, and a starved latch holds a against it: b is a starved inverter
+of a, and a keeper inverter of b, starved at 10 nA, drives a back to its own
+state. a can move only when the input stage beats the other side plus the
+keeper, which needs r5 well past mid-rail. Once b has followed, the keeper
+pushes a the same way, so neither kickback from the later stages nor a small
+disturbance on r5 can turn an edge back. The feedback ends on a, so the ring
+node sees one gate, as it did before.
+
+An output driver starved at 100 nA turns the slow edge of b into an edge of
+tens of ns on c, and a minimum inverter (xpo/xno) drives clk. The sequencer
+takes clk through a kit buf_1, which the testbench includes.
+
+At slow_cold (vrec 1.2 V) a leaves its rail when r5 passes about 0.6 V on the
+way up and about 0.25 V on the way down. a, b and c are monotonic
+through every edge that was inspected. The only kickback left is a bump of
+about 20 mV on c and b as the next stage switches, far inside the latch's
+margin.
+
+Testbench
+---------
+
+benches/ro.sp feeds the ring from the bias cell and loads clk with the kit
+buffer and 5 fF. It runs 5.5 ms with a 20 ns maximum step, which is more than
+500 cycles at the slowest corner and resolves a runt of 0.1 us. It prints
+``f_khz`` (100 cycles after the tenth) and ``i_na`` (ring and bias unit, over
+the same cycles), and writes v(clkb) to ro.txt. The post script
+``python3 -m solflip.measure ro`` reads that file and prints ``runts``, the sum
+of short intervals (rising edges closer than a quarter of the median period)
+and partial pulses (excursions that leave a rail by a quarter of the swing
+and come back without reaching three quarters). It fails below 500 cycles.
+
+The buffer's own supply (vload) is not part of ``i_na``.
 
 Results
 -------
 
-Figures from ``signoff sim signoff/solflip.toml ro --corner CORNER``, with ib
-from the bias cell. The current includes the 20 nA unit that the block sinks.
+Figures from ``signoff sim signoff/solflip.toml ro --corner CORNER --samples
+10 -j 2``, with ib from the bias cell. The current includes the 20 nA unit
+that the block sinks. Runts are counted over the nominal run and the 10
+fixed-seed mismatch samples at each corner.
 
-===========  ========  =========  ===========
-Corner       f (kHz)   i (nA)     clk (V)
-===========  ========  =========  ===========
-typical      123.9     46.3       0 to 1.52
-slow_cold    129.0     31.0       0 to 1.22
-fast_hot     108.9     98.7       0 to 1.81
-===========  ========  =========  ===========
+===========  ========  ==============  =======  ==============  ======  =======
+Corner       f (kHz)   f, samples      i (nA)   i, samples      cycles  runts
+===========  ========  ==============  =======  ==============  ======  =======
+typical      123.4     107.4 to 129.8  53.6     49.1 to 56.8    674     0
+slow_cold    128.7     111.7 to 136.5  35.5     31.8 to 38.1    702     0
+fast_hot     109.3     96.9 to 112.8   89.2     83.4 to 94.7    598     0
+===========  ========  ==============  =======  ==============  ======  =======
+
+The fewest cycles in any run are 530 (a fast_hot sample at 96.9 kHz). One
+run takes about 2 min on one core (116 s at slow_cold with two runs
+sharing the machine), so the 33 runs of the three corners cost about an hour
+of core time.
+
+At fast_hot the kit buffer draws a further 7.6 nA from its own supply
+(1.2 ms run, nominal).
 
 Design notes
 ------------
 
-The frequency stays flat over corners because the bias current and the
-supply move together (f goes as I/CV). At fast_hot the block draws 72 nA on
-top of its bias unit. About 34 nA of it is crowbar current in the unstarved
-output inverter during the 20 nA edge of the first buffer stage. The budget is stated at
-typical only, so this is left as it is.
+**Runts from the first squaring buffer.** The first cut squared r5 with a
+starved inverter into an unstarved one, with no hysteresis. The starved
+inverter is nearly balanced while its input is mid-rail (both sides sit at
+their current limit), so its output node moved slowly and any kickback or
+disturbance near the threshold could turn it back. Runts of 0.1 to 0.3 us
+were reported at slow_cold in whole-IP runs. The fix is the latch keeper
+described above.
 
-The first testbench printed ``freq_khz`` and had no entry in
-signoff/solflip.toml. It now prints ``f_khz`` and ``i_na``, which the
-ro_frequency and ro_current rows read.
+We could not reproduce those runts. The old circuit in this testbench at
+slow_cold gave 0 runts over 707 cycles (f 129.0 kHz, i 31.0 nA) and over all
+10 mismatch samples, with the 20 ns step and with a 2 us step. A window run
+at slow_cold (R_L open) on the current tree also gave 0 short intervals and 0
+partial pulses over 539 cycles of clk. So this testbench is not yet shown to
+catch the failure that was reported, and the runts may have come from the
+window's coarse time step or from an earlier netlist. The hysteresis stays,
+because the first cut had no margin against such a disturbance at all.
+
+**Half-current Schmitt.** Starving the input stage and the latch at 10 nA,
+with a 5 nA keeper (l=8), raised the supply current (95.7 nA against 90.7 nA
+at fast_hot), because the slower edge of a lengthens the crowbar in every
+later stage. It was dropped.
+
+**clk straight from the starved driver.** Taking clk from the 100 nA stage,
+without xpo/xno, cut the block's current at fast_hot to 79.7 nA, but the
+slower clk edge moved 60 nA of crowbar into the kit buffer. It was dropped.
+
+**Current at fast_hot.** The block draws 89.2 nA at fast_hot (up to 94.7 nA
+over the samples), down from 98.7 nA but short of the 80 nA aim. Most of the rest is the bias unit
+(26.6 nA), the 13 nA mirror branch and crowbar in the starved stages while
+their inputs slew, which scales with the starving current.
