@@ -28,8 +28,19 @@ rvref vref_source vref 100k
 
 xcore p n vrec 0 c1a c1b c2a c2b c3a c3b c4a c4b vref clk cond_p cond_n rise_p rise_n hold
 + s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 s16 solflip_core
-xsequencer clk en mode cond_p cond_n rise_p rise_n hold s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 s16
+xsequencer clk_seq en mode cond_p cond_n rise_p rise_n hold s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 s16
 + vrec 0 sequencer_cells
+
+* clock to the sequencer through a bridge pair and a kit buffer
+* The bridge re-times the ring oscillator's own edges, so the integrator puts a breakpoint on each one.
+* Without that, a clock edge made inside the circuit falls within one step of a nanosecond or more, far
+* longer than the flip-flops' internal nodes, and Newton can settle several latches in the wrong state.
+xclk_load clk 0 0 vrec vrec clk_load sky130_fd_sc_hd__buf_1
+aclk_in [clk] [d_clk] clk_to_logic
+.model clk_to_logic adc_bridge in_low={vdd / 2} in_high={vdd / 2} rise_delay=1n fall_delay=1n
+aclk_out [d_clk] [clk_bridged] clk_to_analog
+.model clk_to_analog dac_bridge out_low=0 out_high={vdd} out_undef={vdd / 2} t_rise=1n t_fall=1n
+xclk_seq clk_bridged 0 0 vrec vrec clk_seq sky130_fd_sc_hd__buf_1
 
 * system pins
 ven en_source 0 pwl(0 0 5u 0 5.02u {vdd})
@@ -39,13 +50,9 @@ rmode mode_source mode 1k
 
 .control
 set num_threads=1
-save i(vmeter) v(clk) v(vrec_source) @m.xcore.xreg.xshunt.xms.msky130_fd_pr__nfet_01v8[id]
+save i(vmeter) v(clk) v(clk_seq) v(vrec_source) @m.xcore.xreg.xshunt.xms.msky130_fd_pr__nfet_01v8[id]
 + v(hold) v(s0) v(s1) v(s2) v(s3) v(s4) v(s5) v(s6) v(s7) v(s8) v(s9) v(s10) v(s11) v(s12) v(s13) v(s14) v(s15) v(s16)
 
-* The kit cells need a step that resolves their edges, and Gear integration. With 0.5 us steps, and
-* with 20 ns steps under the trapezoidal rule, whose point-to-point ringing reaches the flip-flops, a
-* clock edge lands several latches of the idle sequencer in the wrong state at once.
-option method=gear
 tran 20n 200u 0 20n
 meas tran supply_avg avg i(vmeter) from=100u to=200u
 let p_uw = supply_avg * v(vrec_source)[0] * 1e6
@@ -64,6 +71,10 @@ meas tran clock_start when v(clk)=$&half rise=2 from=100u
 meas tran clock_stop when v(clk)=$&half rise=7 from=100u
 let clock_khz = 5 / (clock_stop - clock_start) * 1e-3
 echo "clock_khz = $&clock_khz"
+meas tran sequencer_start when v(clk_seq)=$&half rise=2 from=100u
+meas tran sequencer_stop when v(clk_seq)=$&half rise=7 from=100u
+let sequencer_clock_khz = 5 / (sequencer_stop - sequencer_start) * 1e-3
+echo "sequencer_clock_khz = $&sequencer_clock_khz"
 
 * every edge of hold and the switch drives after reset; the power holds only where there are none
 let awake = time gt 6u

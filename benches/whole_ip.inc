@@ -48,9 +48,5 @@ adac [d_hold d_s0 d_s1 d_s2 d_s3 d_s4 d_s5 d_s6 d_s7 d_s8 d_s9 d_s10 d_s11 d_s12
 + [hold s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 s16] to_analog
 .model to_analog dac_bridge out_low=0 out_high={vdd} out_undef={vdd / 2} t_rise=2n t_fall=2n
 
-* Gear integration: under the trapezoidal rule the diodes' sense currents into C_L ring point to point,
-* and the reverse-charge integral, which keeps only the negative part, rectifies the ringing.
-.option method=gear
-
 .ic v(p)={vpeh0} v(n)=0 v(vrec)={vdd} v(cl_top)={vdd}
 + v(c1a)={vfly1} v(c1b)=0 v(c2a)={vfly2} v(c2b)=0 v(c3a)={vfly3} v(c3b)=0 v(c4a)={vfly4} v(c4b)=0

@@ -1,8 +1,9 @@
 Bench rules
 ===========
 
-The figures of the window bench are computed by ``solflip/measure.py`` from the waveforms that
-``benches/window.sp`` writes. Each rule is stated here once.
+The figures of the window, start and ro benches are computed by ``solflip/measure.py`` from the
+waveforms that their decks write. Each rule is stated here once. The window and start decks share their
+circuit, ``benches/whole_ip.inc``.
 
 Window
 ------
@@ -21,13 +22,23 @@ diode conducting. It ends 3.5 ms after the crossing.
    * - q_cl_nc
      - net charge into C_L from the crossing to 2 ms after it
    * - q_rev_nc
-     - the larger of the two diodes' reverse charge over the same 2 ms
+     - the larger of the two diodes' reverse charge over the same 2 ms, netted over 10 us bins before the
+       negative bins are summed, because the sense currents ring point to point under the trapezoidal rule
    * - flips
      - number of intervals with hold above vdd/2
    * - v_before_v, v_after_v
      - v(p) − v(n) where hold rises and where it falls
    * - flip_eff_pct
      - 100 × |v_after| / |v_before|
+   * - flip_eff_net_pct
+     - the same with the motional charge that flows into p during the flip taken off v_after, as if it all
+       stayed on C_peh (v_after − Q/100 nF): the switch network alone. About 3 nC flows during the 288 us
+       flip, which is 2 points
+   * - idle_triggers
+     - flips before which neither cond was high at any time since the end of the previous flip (or the
+       start of the run)
+   * - clock_runts
+     - runts of the sequencer's clock over the run, by the rule of the ro bench below
    * - trigger_lag_us
      - rise of hold less the crossing
    * - sequence_ok
@@ -42,3 +53,35 @@ diode conducting. It ends 3.5 ms after the crossing.
    * - works
      - exactly one flip, sequence_ok, v_after of the opposite sign to v_before, an onset within the run,
        and positive net charge into C_L over the whole run after the crossing
+
+Start
+-----
+
+The run starts from the transducer's open-circuit steady state 1 ms before a positive peak of
+v(p) − v(n), with the flying capacitors empty, C_L at vdd and R_L open. en rises 2 us into the run, as in
+the window. The presets come from ``python3 -m solflip.transducer --start``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Rule
+   * - first_flip_ms
+     - rise of hold, from the start of the run; not printed when there is no flip
+   * - flip_after_peak_us
+     - rise of hold less the instant of the largest |v(p) − v(n)| before it
+   * - onset_ms
+     - first time after the first flip that the other diode carries 1 uA averaged over the next 10 us
+   * - flips_before_onset
+     - flips that start before that onset, the first included
+   * - works
+     - the first flip reverses v(p) − v(n), the other diode's onset follows with no flip between, and the
+       net charge into C_L from the onset to the end of the run is positive
+
+Clock
+-----
+
+The ro bench writes the clock at the sequencer's input (the output of its kit buffer) over at least 500
+cycles. A runt is an interval between rising edges at vdd/2 shorter than a quarter of the median period
+(short_intervals), or an excursion that leaves a quarter of the swing from one rail and returns to it
+without reaching three quarters (partial_pulses). runts is their sum, so one runt can count twice.

@@ -28,6 +28,9 @@ WINDOW_CLOCK_CYCLES = 100
 C_PEH = 100e-9
 ONSET_A = 1e-6
 ONSET_AVERAGE_S = 10e-6
+# The sense currents into C_L ring point to point under the trapezoidal rule, so reverse charge is netted
+# over bins of a few time steps before its negative part is taken.
+REVERSE_BIN_S = 10e-6
 
 
 def expected_sequence(p_was_high, sshc=True):
@@ -117,8 +120,8 @@ def window(data, vdd):
         raise WaveformError(f"the run ends {t[-1] - zero:g} s after the zero crossing, short of {WINDOW_S:g} s")
 
     figures["q_cl_nc"] = waveforms.integral(t, data["i(vcl)"], zero, zero + WINDOW_S) * 1e9
-    reverse = {"adp": waveforms.negative_integral(t, current_p, zero, zero + WINDOW_S) * 1e9,
-               "adn": waveforms.negative_integral(t, current_n, zero, zero + WINDOW_S) * 1e9}
+    reverse = {"adp": waveforms.negative_charge_binned(t, current_p, zero, zero + WINDOW_S, REVERSE_BIN_S) * 1e9,
+               "adn": waveforms.negative_charge_binned(t, current_n, zero, zero + WINDOW_S, REVERSE_BIN_S) * 1e9}
     figures["q_rev_p_nc"], figures["q_rev_n_nc"] = reverse["adp"], reverse["adn"]
     figures["q_rev_nc"] = waveforms.worst(reverse)[1]
     figures["overlaps"] = overlaps(t, switches, threshold)

@@ -89,6 +89,18 @@ def negative_integral(time, signal, start, stop):
     return -integral(t, y, start, stop)
 
 
+def negative_charge_binned(time, signal, start, stop, width):
+    """Reverse charge counted bin by bin: the net charge of each bin of `width` seconds, negative bins only,
+    as a positive number. Point-to-point ringing nets out inside a bin, where the negative part of the
+    samples would rectify it."""
+    if width <= 0:
+        raise WaveformError(f"bin width {width:g} s")
+    edges = np.arange(start, stop, width)
+    edges = np.append(edges, stop) if edges[-1] < stop else edges
+    charges = [integral(time, signal, low, high) for low, high in zip(edges, edges[1:])]
+    return -float(sum(charge for charge in charges if charge < 0))
+
+
 def worst(figures, larger_is_worse=True):
     """The worst of named figures, as (name, value). An empty or non-numeric set is an error."""
     if not figures:

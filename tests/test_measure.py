@@ -52,6 +52,19 @@ def test_negative_integral_counts_only_reverse_charge():
     assert waveforms.integral(time, current, 0.0, 3.0) == pytest.approx(-2.0)
 
 
+def test_binned_reverse_charge_ignores_point_to_point_ringing():
+    # 2 uA of ringing that alternates sign each 0.5 us step nets to zero; a 100 us reverse pulse of
+    # 1.5 nC on top of it is counted whole. The plain negative part would add about 1 nC of ringing.
+    time = np.arange(0, 2e-3 + 1e-9, 0.5e-6)
+    ringing = 2e-6 * np.where(np.arange(len(time)) % 2, 1.0, -1.0)
+    assert waveforms.negative_charge_binned(time, ringing, 0.0, 2e-3, 10e-6) == pytest.approx(0.0, abs=1e-12)
+    assert waveforms.negative_integral(time, ringing, 0.0, 2e-3) > 0.5e-9
+    pulse = np.where((time >= 0.5e-3) & (time < 0.6e-3), -15e-6, 0.0)
+    assert waveforms.negative_charge_binned(time, ringing + pulse, 0.0, 2e-3, 10e-6) == pytest.approx(1.5e-9, rel=0.02)
+    # forward charge is never counted
+    assert waveforms.negative_charge_binned(time, -pulse, 0.0, 2e-3, 10e-6) == 0.0
+
+
 # worst-case picks
 
 def square_clock(time, frequency, vdd=1.5):

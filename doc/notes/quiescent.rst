@@ -17,7 +17,27 @@ instant, at a clock edge, with both cond at 0 V. No clocked capture can do that,
 numerical. A step hundreds of times longer than the cells' edges lets Newton settle each latch in either
 of its states.
 
-A 20 ns maximum step was not enough at fast_hot under the sign-off's settings: every node rang point to
-point at about 0.1 uV under the trapezoidal rule, and at 130.7 us one clock edge flipped nine registers
-at once (23 edges and 3.6 uA in 200 us, against 1.66 uA idle). The deck now integrates with Gear at a
-20 ns maximum step, and the same run shows no register edge at all.
+A 20 ns maximum step was not enough under the sign-off's settings. At fast_hot one clock edge at
+130.7 us flipped nine registers at once (23 edges in 200 us, 3.6 uA against 1.7 uA idle), and the same
+happened under Gear integration, with a tighter truncation tolerance (trtol=1) and with a charge
+tolerance of 1e-16 or 1e-18 C, at one corner or another. In every case the clock edge came from the ring
+oscillator inside the circuit, so the integrator had no breakpoint on it and crossed it in a step of 1 to
+20 ns, far longer than the flip-flops' internal nodes. The same netlist clocked by a pulse source through
+a kit buffer stayed idle, because the source's corners are breakpoints.
+
+The deck therefore passes the oscillator's clock to the sequencer through an adc/dac bridge pair and a
+kit buffer. The bridge re-times the oscillator's own edges (1 ns delay and edges), so each becomes a
+breakpoint. The core's clk output keeps a kit buffer as its load. With this, and a 20 ns maximum step,
+no register moves at any corner (edges = 0), and the bench prints the clock at both ends
+(clock_khz, sequencer_clock_khz). The extra buffer adds its own switching current to the figure.
+
+=========  ======  ==========  ==========
+Corner     edges   p_uw        clock_khz
+=========  ======  ==========  ==========
+typical    0       0.348       123.4
+slow_cold  0       0.205       128.7
+fast_hot   0       0.643       109.6
+=========  ======  ==========  ==========
+
+Figures from ``signoff sim signoff/solflip.toml quiescent`` on the schematics, with the peak detector's
+stand-in at that time (the peak detector's own current is added in the results of the README).
