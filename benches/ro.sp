@@ -24,8 +24,8 @@ set wr_singlescale
 set wr_vecnames
 save clk clkb vr vring#branch vib#branch
 
-* 500 cycles after start-up at the slowest corner; 20 ns resolves a runt
-tran 10n 5.5m 0 20n
+* 500 cycles after start-up down to 72 kHz, below the slowest crossing (80.8 kHz); 20 ns resolves a runt
+tran 10n 7m 0 20n
 wrdata ro.txt v(clkb)
 
 let vmid = 0.5*v(vr)[length(v(vr))-1]

@@ -2,6 +2,9 @@
 * V(p) - V(n) peaks t_peak into the run below the clamp, so only the idle trigger can start a flip.
 .include start_presets.inc
 .param vfly1 = 0 vfly2 = 0 vfly3 = 0 vfly4 = 0
+* en rises once the blocks have settled from rest, as the system's power-good does. Released at 2 us,
+* the comparators' own start-up pulse on cond counted as a conduction and fired an early flip.
+.param en_delay = 50u
 .include whole_ip.inc
 
 .control

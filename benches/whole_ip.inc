@@ -1,5 +1,5 @@
 * Solflip whole-IP testbench body: transducer, flying capacitors, load, system pins, sequencer in Icarus
-* The deck sets amp, phase_deg, im0, vcm0, vpeh0 and vfly1 to vfly4 before it includes this file.
+* The deck sets amp, phase_deg, im0, vcm0, vpeh0, vfly1 to vfly4 and en_delay before it includes this file.
 .include ../cells/solflip.spice
 .include ../cells/tgbank.spice
 
@@ -32,8 +32,8 @@ rvref vref_source vref 100k
 xcore p n vrec 0 c1a c1b c2a c2b c3a c3b c4a c4b vref clk cond_p cond_n rise_p rise_n hold
 + s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 s16 solflip_core
 
-* system pins, en released 2 us into the run
-ven en_source 0 pwl(0 0 2u 0 2.02u {vdd})
+* system pins, en released en_delay into the run
+ven en_source 0 pwl(0 0 {en_delay} 0 {en_delay + 20n} {vdd})
 ren en_source en 1k
 vmode mode_source 0 {vdd}
 rmode mode_source mode 1k
@@ -43,7 +43,10 @@ aadc [en mode rise_n rise_p cond_n cond_p clk] [d_en d_mode d_rise_n d_rise_p d_
 .model to_logic adc_bridge in_low={vdd / 2} in_high={vdd / 2} rise_delay=1n fall_delay=1n
 aseq [d_en d_mode d_rise_n d_rise_p d_cond_n d_cond_p d_clk]
 + [d_hold d_s16 d_s15 d_s14 d_s13 d_s12 d_s11 d_s10 d_s9 d_s8 d_s7 d_s6 d_s5 d_s4 d_s3 d_s2 d_s1 d_s0] sequencer
-.model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sequencer.vvp"]
+* Icarus cannot step back. With the default 1 ns output delay, an accepted time point at fast_hot fell
+* behind the co-simulator at clock edges that moved an output ("time reversal", which voids the run), so
+* the model is declared irreversible and its outputs follow the clock edge by 10 ns.
+.model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sequencer.vvp"] irreversible=1 delay=10n
 adac [d_hold d_s0 d_s1 d_s2 d_s3 d_s4 d_s5 d_s6 d_s7 d_s8 d_s9 d_s10 d_s11 d_s12 d_s13 d_s14 d_s15 d_s16]
 + [hold s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 s16] to_analog
 .model to_analog dac_bridge out_low=0 out_high={vdd} out_undef={vdd / 2} t_rise=2n t_fall=2n

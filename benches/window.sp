@@ -1,6 +1,7 @@
 * Solflip window: one SSHC flip at a zero crossing of the loaded transducer, whole IP in transistors
 * transducer and flying capacitors preset to their loaded steady state at the corner's vrec
 .include window_presets.inc
+.param en_delay = 2u
 .include whole_ip.inc
 
 .control

@@ -58,8 +58,8 @@ Start
 -----
 
 The run starts from the transducer's open-circuit steady state 1 ms before a positive peak of
-v(p) − v(n), with the flying capacitors empty, C_L at vdd and R_L open. en rises 2 us into the run, as in
-the window. The presets come from ``python3 -m solflip.transducer --start``.
+v(p) − v(n), with the flying capacitors empty, C_L at vdd and R_L open. en rises 50 us into the run, once
+the blocks have settled from rest (2 us in the window, where p conducts from the start). The presets come from ``python3 -m solflip.transducer --start``.
 
 .. list-table::
    :header-rows: 1

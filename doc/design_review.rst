@@ -131,3 +131,91 @@ Cases from the second review
      - The window starts 0.5 ms before the crossing with the p diode conducting, and a bench of its own
        runs one active diode through the whole falling half of the current
      - ad_falling (cond_lead_us, max 80 us); window prints trigger_lag_us
+
+Findings on the first cut and its revisions
+-------------------------------------------
+
+The first cut was run at every corner and its waveforms read, and the revised plan was read again with
+those figures. The findings and what covers them now:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 30 8 22 14
+
+   * - #
+     - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 12
+     - The clock made runt pulses at slow_cold
+     - The starved squaring stage rose over 1 to 2 us and the output inverter kicked back onto it: 21 runts
+       of 0.1 to 0.3 us in a 4 ms window, one of which cut the last phase of a flip to two cycles at
+       R_L = 100 kOhm
+     - high
+     - A starved Schmitt trigger (input stage, latch with a keeper) whose feedback ends on its own node,
+       never on the ring. The ro bench did not reproduce the first cut's runts, which were seen in the
+       whole-IP run at its 2 us step, so the bench shows the new stage clean but has not been shown to
+       catch the old one
+     - ro_runts (500 cycles, 10 samples, every corner); sequence_loaded; the window prints clock_runts
+   * - 13
+     - The quiescent bench's kit-cell sequencer left reset
+     - Hold and switches pulsed with both cond low, at a 0.5 us step and, under the sign-off's settings,
+       at a 20 ns step too
+     - high
+     - A numerical upset: the oscillator's edges had no breakpoint and fell inside one long step. The
+       sequencer's clock now passes a bridge pair that re-times those edges, and the bench counts every
+       edge of hold and the switch drives
+     - quiescent_idle (every corner); doc/notes/quiescent.rst
+   * - 14
+     - Idle power at fast_hot was 2.9 uW
+     - Each pass device leaked 0.3 uA, the switch drivers 0.5 uA, the divider 0.3 uA at 1.8 V
+     - medium
+     - Pass device 80/0.18 um (3.7 nA off, 144 Ohm on), leaky driver PMOS at L = 0.2, divider 4/20 um
+     - quiescent_power_fast_hot
+   * - 15
+     - The flip efficiency read above the ideal
+     - About 3 nC of motional charge flows into C_peh during the 288 us flip and adds 2 points
+     - medium
+     - The window prints both figures; the model will compute both
+     - flip_eff_net_pct beside flip_eff_pct; pytest case of known answer
+   * - 16
+     - The R_L = 100 kOhm charge row had been eased to stretch
+     - The specification's net-charge row holds over the load range
+     - medium
+     - Binding again. Four capacitors cannot meet it (finding 2), so it is listed with its figure and its
+       attempts until the eight-capacitor mode
+     - charge_into_cl_slow_loaded, listed in signoff/pending
+   * - 17
+     - A peak detector reset only by flips would trip at the end of every conduction
+     - After a conduction the node falls slowly and a second trigger would race the regular one
+     - high
+     - The sequencer takes rise_p and rise_n only while no diode has conducted since the last flip or
+       reset, and the detector's hold nodes are reset during hold and while the other node is high
+     - idle_triggers, idle_triggers_loaded (every corner)
+   * - 18
+     - A small hold capacitor is swamped by leakage at fast_hot
+     - One minimum device leaks about 3 nA, 3 mV/us on 1 pF
+     - high
+     - 4 pF hold node, long-channel regular-Vt charger and resets; rise is the charger current against a
+       sub-nA reference rather than a voltage comparison
+     - pkd_lag, pkd_spurious at every corner; start bench at fast_hot
+   * - 19
+     - A timeout trigger needs 19 to 22 ms at the slowest clock
+     - 2048 cycles at 108 kHz is 19 ms
+     - medium
+     - The peak detector was built instead, so no long run is needed
+     - start_works, start_first_flip
+   * - 20
+     - 1 uW at fast_hot is tight
+     - 556 nA at 1.8 V against about 480 nA of listed parts before the bias grows
+     - medium
+     - The leakage items were brought down (finding 14)
+     - quiescent_power_fast_hot
+   * - 21
+     - Net charge within 2 ms is negative at typical and fast_hot at any load
+     - Conduction returns 2.09 and 2.69 ms after the zero crossing
+     - medium
+     - Already handled: the locked charge rows stand at slow_cold only; elsewhere the figure is printed
+     - charge_into_cl_slow, charge_into_cl_slow_loaded
