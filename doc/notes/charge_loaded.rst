@@ -20,6 +20,7 @@ Design state                                 q_cl_nc    Run
 first cut                                    -7.6       CI run of the first landing
 pass device 80/0.18 um, clock with Schmitt   -7.7       ``signoff sim signoff/solflip.toml window
 stage, idle trigger in the sequencer                    --corner slow_cold``, peak detector stand-in
+the same with the peak detector              -7.5       CI run of the commit that adds the detector
 ===========================================  =========  ===========================================
 
 Candidate attempts, each with its cost: a faster clock within 80 to 200 kHz shortens both the 16-cycle

@@ -31,13 +31,13 @@ breakpoint. The core's clk output keeps a kit buffer as its load. With this, and
 no register moves at any corner (edges = 0), and the bench prints the clock at both ends
 (clock_khz, sequencer_clock_khz). The extra buffer adds its own switching current to the figure.
 
-=========  ======  ==========  ==========
-Corner     edges   p_uw        clock_khz
-=========  ======  ==========  ==========
-typical    0       0.348       123.4
-slow_cold  0       0.205       128.7
-fast_hot   0       0.643       109.6
-=========  ======  ==========  ==========
+=========  ======  ==========
+Corner     edges   p_uw
+=========  ======  ==========
+typical    0       0.365
+slow_cold  0       0.214
+fast_hot   0       0.668
+=========  ======  ==========
 
-Figures from ``signoff sim signoff/solflip.toml quiescent`` on the schematics, with the peak detector's
-stand-in at that time (the peak detector's own current is added in the results of the README).
+Figures from CI's run of ``signoff run signoff/solflip.toml`` on the schematics, with the peak detector
+in place.

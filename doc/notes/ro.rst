@@ -31,8 +31,10 @@ Testbench
 ---------
 
 benches/ro.sp feeds the ring from the bias cell and loads clk with the kit
-buffer and 5 fF. It runs 5.5 ms with a 20 ns maximum step, which is more than
-500 cycles at the slowest corner and resolves a runt of 0.1 us. It prints
+buffer and 5 fF. It runs 7 ms with a 20 ns maximum step, which is 500 cycles
+down to 72 kHz and resolves a runt of 0.1 us. It first ran 5.5 ms, which gave
+only 443 cycles at the fast-transistor, high-passives crossing (80.8 kHz), so
+the post script refused the run. It prints
 ``f_khz`` (100 cycles after the tenth) and ``i_na`` (ring and bias unit, over
 the same cycles), and writes v(clkb) to ro.txt. The post script
 ``python3 -m solflip.measure ro`` reads that file and prints ``runts``, the sum

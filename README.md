@@ -4,8 +4,9 @@ Solflip is a full-bridge piezoelectric harvesting rectifier in SKY130 for a batt
 every zero crossing of the transducer current it flips the voltage on the piezo capacitance with four
 off-chip flying capacitors (synchronized switch harvesting on capacitors, SSHC). Two active diodes over a
 cross-coupled NMOS pair rectify into C_L, a bank of 17 transmission gates runs the flip, and a
-SystemVerilog sequencer, clocked by a current-starved ring oscillator, sets the phases. A shunt regulator
-and a beta-multiplier bias complete the IP. Every analog block is a hand-written transistor netlist in
+SystemVerilog sequencer, clocked by a current-starved ring oscillator, sets the phases. While no diode
+conducts, as when vrec sits above the open-circuit amplitude, a peak detector on p and n starts a flip at
+each voltage peak instead. A shunt regulator and a beta-multiplier bias complete the IP. Every analog block is a hand-written transistor netlist in
 `cells/`.
 
 ```
@@ -18,43 +19,58 @@ and a beta-multiplier bias complete the IP. Every analog block is a hand-written
              └──┬──┘      └───┬───┘    └───────────────────┘       │
            n ───┴─────────────┴────────────────────────────────────┘
 
-   bias ──▶ ib to ad_p, ad_n, ro, reg
+   bias ──▶ ib to ad_p, ad_n, ro, reg, pkd
+   pkd (peak detector on p, n) ── rise_p, rise_n ──┐
    ro ── clk ──▶ sequencer ◀── en, mode, cond_p, cond_n
-                  ──▶ hold to ad_p, ad_n, s[16:0] to the 17 tg drivers
+                  ──▶ hold to ad_p, ad_n, pkd; s[16:0] to the 17 tg drivers
 ```
 
 ## Results
 
 Every figure below is from the schematics, since no block is drawn yet and the model does not exist. Run A
-is the CI run of `signoff run signoff/solflip.toml` on commit d0a095c, in a fresh clone. Run B is
-`signoff sim signoff/solflip.toml quiescent --corner typical` after the quiescent bench was fixed, since
-that bench gave no value in run A. Rows that are not met are listed in `signoff/pending`.
+is CI's run of `signoff run signoff/solflip.toml` in a fresh clone, on the commit that carries this
+table. Run B is `make crossings`, outside CI, whose table is doc/crossings.md. Rows that are not met are
+listed in `signoff/pending`; samples are fixed-seed mismatch samples.
 
 | Row | Limit | typical | slow_cold | fast_hot | Run |
 |---|---|---|---|---|---|
 | works_typical, works | 1 | 1 | 1 | 1 | A |
-| flip_efficiency (flip_eff_pct) | ≥ 58 % | 66.98 | 67.01 | 66.98 | A |
+| flip_efficiency (flip_eff_pct) | ≥ 58 % | 66.99 | 67.02 | 67.00 | A |
+| flip_eff_net_pct, printed | | 64.96 | 64.34 | 65.28 | A |
 | sequence_slow, no_overlap_slow | 1, 0 | | 1, 0 | | A |
-| charge_into_cl_slow (q_cl_nc) | > 0 | | 16.1 nC | | A |
-| charge_into_cl_slow_loaded, stretch | > 0 | | −7.6 nC, missed | | A |
-| reverse_charge (q_rev_nc) | ≤ 3 nC | 0.034 | 0.021 | 0.996 | A |
+| sequence_loaded (R_L = 100 kOhm), own row | 1 | 1 | 1 | 1 | A |
+| idle_triggers, R_L open and 100 kOhm, own rows | 0 | 0, 0 | 0, 0 | 0, 0 | A |
+| charge_into_cl_slow (q_cl_nc) | > 0 | | 16.3 nC | | A |
+| charge_into_cl_slow_loaded | > 0 | | −7.5 nC, missed | | A |
+| reverse_charge (q_rev_nc) | ≤ 3 nC | 0.022 | 0.015 | 0.053 | A |
 | loop_resistance_slow (r_loop_ohm) | ≤ 100 Ω | | 39.4 | | A |
 | comparator_offset (sigma of 30 samples) | ≤ 4 mV | 2.69 | | | A |
-| regulation (worst of 30 samples) | ≤ 3 % | 1.77 | 1.76 | 1.81 | A |
-| regulator_stability (pm_deg) | ≥ 45° | 87.0 | 86.0 | 88.7 | A |
-| ad_stability (pm_deg) | ≥ 45° | 82.6 | 80.2 | 83.9 | A |
-| bias_startup (start_us) | ≤ 100 us | 2.09 | 4.89 | 0.41 | A |
-| quiescent_power (p_uw) | ≤ 1 uW | 0.417 (shunt 0.004 nA, clock 119.5 kHz) | | | B |
-| ro_frequency (f_khz), own row | 80 to 200 kHz | 123.9 | 129.0 | 108.9 | A |
-| ro_current (i_na), own row | ≤ 60 nA | 46.3 | | | A |
-| ad_falling (cond_lead_us), own row | ≤ 80 us | −39.8 | −35.5 | −45.8 | A |
+| regulation (worst of 30 samples) | ≤ 3 % | 1.64 | 1.63 | 1.69 | A |
+| regulator_stability (pm_deg) | ≥ 45° | 86.9 | 85.8 | 88.7 | A |
+| ad_stability (pm_deg) | ≥ 45° | 84.4 | 80.3 | 88.6 | A |
+| bias_startup (start_us), and over 10 samples | ≤ 100 us | 2.9 | 6.5 | 0.56 | A |
+| bias_brownout (recover_us), own row | ≤ 100 us | 0 | 0 | 0 | A |
+| quiescent_power (p_uw), sequencer shown idle | ≤ 1 uW | 0.365 | 0.214 | 0.668 | A |
+| quiescent_idle (edges of hold and s), own row | 0 | 0 | 0 | 0 | A |
+| start_works, start_first_flip (ms), own rows | 1, ≤ 10 | 1, 1.14 | | 1, 1.10 | A |
+| ro_frequency (f_khz), own row | 80 to 200 kHz | 123.4 | 128.7 | 109.6 | A |
+| ro_runts over 500 cycles, 10 samples, own row | 0 | 0 | 0 | 0 | A |
+| ro_current (i_na), own row | ≤ 60 nA | 53.6 | | | A |
+| pkd_current, pkd_lag (us), pkd_spurious, own rows | ≤ 20 nA, −300 to 100, 0 | 12.1, 1.9, 0 | 9.2, 41.2, 0 | 17.6, −150.7, 0 | A |
+| ad_falling (cond_lead_us), own row | ≤ 80 us | −50.6 | −38.3 | −76.2 | A |
 | tg_stress (stress_max_v), own row | ≤ 1.95 V | 1.62 | 1.27 | 1.93 | A |
+| every block row at the seven crossing corners | as above | all met | | | B |
 
-The rows of the model, the sequencer's bench and its flow are not built yet. In run A the window bench
-took 521 s a corner and the whole sign-off run 530 s.
+flip_eff_pct is |V_after|/|V_before| as the circuit does it. About 3 nC of motional current flows into
+C_peh during the 288 us flip, which adds about 2 points, so flip_eff_net_pct takes that charge off V_after
+and gives the switch network alone. At typical the flip fires 194 us after the zero crossing and the
+other diode conducts again 2.10 ms after it. A negative cond_lead_us means that cond falls after the zero
+crossing. In the start bench, with vrec at or above the open-circuit amplitude and the flying capacitors
+empty, the idle trigger flips 144 us (typical) and 105 us (fast_hot) after the first voltage peak, and
+the other diode conducts 3.1 and 3.4 ms into the run.
 
-At typical the flip fires 187 us after the zero crossing, and the other diode conducts again 2.09 ms after
-it. A negative cond_lead_us means that cond falls after the zero crossing.
+Run A took CI_TIME in all; its longest single runs were the start bench (605 s), the peak detector's
+bench (533 s), the window (506 s) and the quiescent bench (492 s).
 
 ## Pins
 
@@ -70,13 +86,21 @@ it. A negative cond_lead_us means that cond falls after the zero crossing.
 
 ## Known issues
 
-- No flip can start while vrec sits at or above the open-circuit amplitude with C_peh discharged,
-  because the trigger needs a conduction first. A trigger that needs no conduction is not built yet.
-- The stretch row at R_L = 100 kOhm and slow_cold is missed (−7.6 nC), as the design review expects for
-  four flying capacitors.
-- At 60 uA the active diode's regulation loop never reaches unity gain at typical and fast_hot, so its
-  bench prints a 180° margin there and the row's figure comes from the 1 uA case.
-- tg_stress leaves 20 mV of margin at fast_hot, set by edge overshoot in the switch driver.
+- charge_into_cl_slow_loaded is missed (−7.5 nC at slow_cold, R_L = 100 kOhm), as the design review
+  expects for four flying capacitors. No design attempt on it has been made yet
+  (doc/notes/charge_loaded.rst).
+- tg_stress leaves 23 mV of margin at fast_hot and 6 mV at the fast, 0 C, 1.8 V crossing, set by edge
+  overshoot in the switch driver.
+- At the fast-transistor, high-passives crossing (1.8 V, 70 C) the clock runs at 80.8 kHz, 1% above the
+  80 kHz floor. Mismatch samples were not run at the crossings.
+- The quiescent bench clocks the kit-cell sequencer through an adc/dac bridge pair and a kit buffer,
+  because edges made inside the circuit upset its latches numerically (doc/notes/quiescent.rst). The
+  extra buffer's switching current is in the figure.
+- The start bench releases en 50 us into the run. Released 2 us after the blocks start from rest, the
+  comparators' start-up pulse on cond counted as a conduction and fired one early flip. A power-on reset
+  is later work.
+- The first cut's clock runts were seen only in the whole-IP run; the ro bench did not reproduce them, so
+  ro_runts shows the new output stage clean but has not been shown to catch the old one.
 - The window bench is preset from an ideal-switch steady state, so leakage between flips is not in its
   fast_hot figure.
 - The real-number model, the sequencer's own bench and its OpenROAD flow, and every layout are not built
@@ -99,10 +123,10 @@ then every sign-off configuration, and prints `signoff/pending`.
 
 | Folder | Content |
 |---|---|
-| cells/ | leaf blocks (ad, nvc, tg, ro, reg, bias) and the levels above them (tgbank, solflip) |
+| cells/ | leaf blocks (ad, nvc, tg, tgboost, ro, reg, bias, pkd) and the levels above them (tgbank, solflip) |
 | rtl/ | sequencer, its d_cosim wrapper and the Yosys script |
 | benches/ | ngspice decks, one per bench |
 | solflip/ | measurement code and the transducer's steady state |
-| tools/ | gm/ID tables and their generator, sequencer netlister, set-up |
-| doc/ | design review, bench rules, design notes |
+| tools/ | gm/ID tables and their generator, sequencer netlister, set-up, the crossings configuration and its table writer |
+| doc/ | design review, bench rules, design notes, the crossings table (generated by `make crossings`) |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
