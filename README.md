@@ -48,13 +48,17 @@ listed in `signoff/pending`; samples are fixed-seed mismatch samples.
 | regulation (worst of 30 samples) | ≤ 3 % | 1.64 | 1.63 | 1.69 | A |
 | regulator_stability (pm_deg) | ≥ 45° | 86.9 | 85.8 | 88.7 | A |
 | ad_stability (pm_deg) | ≥ 45° | 84.4 | 80.3 | 88.6 | A |
-| bias_startup (start_us), and over 10 samples | ≤ 100 us | 2.9 | 6.5 | 0.56 | A |
+| bias_startup (start_us) | ≤ 100 us | 2.9 | 6.5 | 0.56 | A |
 | bias_brownout (recover_us), own row | ≤ 100 us | 0 | 0 | 0 | A |
 | quiescent_power (p_uw), sequencer shown idle | ≤ 1 uW | 0.365 | 0.214 | 0.668 | A |
 | quiescent_idle (edges of hold and s), own row | 0 | 0 | 0 | 0 | A |
 | start_works, start_first_flip (ms), own rows | 1, ≤ 10 | 1, 1.14 | | 1, 1.10 | A |
 | ro_frequency (f_khz), own row | 80 to 200 kHz | 123.4 | 128.7 | 109.6 | A |
 | ro_runts over 500 cycles, 10 samples, own row | 0 | 0 | 0 | 0 | A |
+| ro_frequency_mismatch, 10 samples, own row | 80 to 200 kHz | 107.1 to 131.8 | 113.6 to 137.1 | 95.7 to 116.4 | A |
+| ad_falling_mismatch (cond_lead_us), 10 samples | ≤ 80 us | −76.6 to −39.6 | −55.6 to −30.6 | −117.5 to −56.5 | A |
+| ad_reverse_mismatch (q_rev_nc), 10 samples | ≤ 3 nC | 0.011 to 0.014 | 0.009 to 0.010 | 0.021 to 0.031 | A |
+| bias_startup_mismatch (start_us), 10 samples | ≤ 100 us | 2.7 to 3.3 | 6.2 to 7.1 | 0.45 to 0.92 | A |
 | ro_current (i_na), own row | ≤ 60 nA | 53.6 | | | A |
 | pkd_current, pkd_lag (us), pkd_spurious, own rows | ≤ 20 nA, −300 to 100, 0 | 12.1, 1.9, 0 | 9.2, 41.2, 0 | 17.6, −150.7, 0 | A |
 | ad_falling (cond_lead_us), own row | ≤ 80 us | −50.6 | −38.3 | −76.2 | A |
@@ -69,8 +73,8 @@ crossing. In the start bench, with vrec at or above the open-circuit amplitude a
 empty, the idle trigger flips 144 us (typical) and 105 us (fast_hot) after the first voltage peak, and
 the other diode conducts 3.1 and 3.4 ms into the run.
 
-Run A took CI_TIME in all; its longest single runs were the start bench (605 s), the peak detector's
-bench (533 s), the window (506 s) and the quiescent bench (492 s).
+Run A took 1587 s in all (1576 s of sign-off) on 8 cores. Its longest single runs were the start bench
+(654 s), the peak detector's bench (540 s), the quiescent bench (539 s) and the window (537 s).
 
 ## Pins
 
