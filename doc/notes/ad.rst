@@ -55,8 +55,9 @@ In the window at fast_hot, q_rev_nc reads 0.14 nC (1.0 nC with the first-cut
 pass device). The net charge through each diode in the 2 ms after the
 crossing is only 0.02 to 0.04 nC, which is its own 17 nA draw. The rest is
 point-to-point ringing of the sense current under the trapezoidal method,
-which the window's negative-part integral rectifies. At slow_cold it reads
-0.02 nC.
+which the window's negative-part integral rectified. The window now nets the
+current over 10 us bins first, and reads 0.053 nC at fast_hot and 0.015 nC
+at slow_cold.
 
 Loop gain at 60 uA
 ------------------
