@@ -1,12 +1,9 @@
 // Flip sequencer of the SSHC rectifier.
-// Idle, it watches both comparators: once a diode has conducted since the last flip and its cond has then
-// been low for 16 clock cycles, the trigger fires, the polarity is taken from that diode and mode is sampled.
-// While no diode has conducted since the last flip (or since reset), the peak detector's rise_p and rise_n
-// take the place of cond, so a flip also starts 16 cycles after a piezo node stops rising.
-// A flip then holds both pass devices off and steps through nine phases of four cycles (one phase, the
-// short, in Switch-only mode). Each phase closes its switches half a cycle after it starts and opens them
-// half a cycle before it ends. The phase logic runs on a gated clock, so only the trigger logic is clocked
-// while idle. en low clears everything at once.
+// A flip starts 16 clock cycles after an active diode stops conducting, with the polarity of that diode; while
+// no diode has conducted since the last flip or reset, the peak detector's rise_p and rise_n stand in for cond.
+// A flip holds both pass devices off and steps through nine phases of four cycles (only the short in
+// Switch-only mode, sampled at the trigger), each phase's switches closed for its middle three cycles.
+// The phase logic runs on a gated clock, and en low clears everything at once.
 
 `timescale 1ns / 1ps
 

@@ -76,19 +76,6 @@ def integral(time, signal, start, stop):
     return float(np.sum((y[1:] + y[:-1]) * np.diff(t)) / 2)
 
 
-def negative_integral(time, signal, start, stop):
-    """Charge of the negative part alone, as a positive number (reverse charge of a diode)."""
-    t = np.asarray(time)
-    y = np.minimum(np.asarray(signal), 0.0)
-    # Add the zero crossings so that clipping does not lose the triangles beside them.
-    extra = crossings(t, signal, 0.0, 0, start, stop)
-    if extra:
-        t = np.concatenate((t, extra))
-        order = np.argsort(t, kind="stable")
-        t, y = t[order], np.concatenate((y, np.zeros(len(extra))))[order]
-    return -integral(t, y, start, stop)
-
-
 def negative_charge_binned(time, signal, start, stop, width):
     """Reverse charge counted bin by bin: the net charge of each bin of `width` seconds, negative bins only,
     as a positive number. Point-to-point ringing nets out inside a bin, where the negative part of the

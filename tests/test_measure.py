@@ -44,11 +44,13 @@ def test_ideal_flip_reaches_the_four_stage_steady_state():
     assert negative == pytest.approx(1.0, abs=1e-6) and mirrored == pytest.approx(flying, abs=1e-6)
 
 
-def test_negative_integral_counts_only_reverse_charge():
+def test_binned_reverse_charge_nets_each_bin():
     time = np.array([0.0, 1.0, 2.0, 3.0])
     current = np.array([2.0, -2.0, -2.0, 2.0])
-    # Triangles of -0.5 beside each crossing and a 1 s plateau of -2: 3 in all.
-    assert waveforms.negative_integral(time, current, 0.0, 3.0) == pytest.approx(3.0)
+    # 0.5 s bins split at the zero crossings and keep every negative triangle: 0.5 + 1 + 1 + 0.5 = 3.
+    # 1 s bins net each triangle against its positive twin, leaving the middle -2.
+    assert waveforms.negative_charge_binned(time, current, 0.0, 3.0, 0.5) == pytest.approx(3.0)
+    assert waveforms.negative_charge_binned(time, current, 0.0, 3.0, 1.0) == pytest.approx(2.0)
     assert waveforms.integral(time, current, 0.0, 3.0) == pytest.approx(-2.0)
 
 
@@ -58,7 +60,7 @@ def test_binned_reverse_charge_ignores_point_to_point_ringing():
     time = np.arange(0, 2e-3 + 1e-9, 0.5e-6)
     ringing = 2e-6 * np.where(np.arange(len(time)) % 2, 1.0, -1.0)
     assert waveforms.negative_charge_binned(time, ringing, 0.0, 2e-3, 10e-6) == pytest.approx(0.0, abs=1e-12)
-    assert waveforms.negative_integral(time, ringing, 0.0, 2e-3) > 0.5e-9
+    assert -np.sum(np.minimum(ringing, 0)) * 0.5e-6 > 0.5e-9
     pulse = np.where((time >= 0.5e-3) & (time < 0.6e-3), -15e-6, 0.0)
     assert waveforms.negative_charge_binned(time, ringing + pulse, 0.0, 2e-3, 10e-6) == pytest.approx(1.5e-9, rel=0.02)
     # forward charge is never counted

@@ -5,16 +5,15 @@ import csv
 import sys
 from pathlib import Path
 
-CORNERS = ["slow_hot", "fast_cold", "slow_low_rc", "fast_high_rc", "typical_cold", "typical_hot", "fast_cold_high"]
-
-
 def main(run, output):
     run = Path(run)
     verdicts = (run / "spec/table.md").read_text().strip()
-    values = {}
+    values, corners = {}, []
     with open(run / "spec/values.csv", newline="") as handle:
         for record in csv.DictReader(handle):
             values.setdefault(record["row"], {})[record["where"]] = record["value"]
+            if record["where"] not in corners:
+                corners.append(record["where"])
     if not values:
         raise SystemExit(f"{run}/spec/values.csv holds no figure")
 
@@ -25,10 +24,10 @@ def main(run, output):
              "of the sign-off, on the schematics. The limits are the sign-off's. The first table is the sign-off's "
              "own verdict, worst corner first; the second gives every corner.", "",
              verdicts, "",
-             "| Row | " + " | ".join(CORNERS) + " |",
-             "|---|" + "---|" * len(CORNERS)]
+             "| Row | " + " | ".join(corners) + " |",
+             "|---|" + "---|" * len(corners)]
     for row, where in values.items():
-        lines.append(f"| {row} | " + " | ".join(where.get(corner, "") for corner in CORNERS) + " |")
+        lines.append(f"| {row} | " + " | ".join(where.get(corner, "") for corner in corners) + " |")
     Path(output).write_text("\n".join(lines) + "\n")
 
 
