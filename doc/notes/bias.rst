@@ -39,3 +39,16 @@ A power-on reset is later work, and en is held low by the system meanwhile.
 The first startup testbench loaded each output with one l=4 unit, while the
 blocks sink their unit through two in parallel. The loads now match the
 blocks', and the testbench prints every output.
+
+Brown-out
+---------
+
+The brownout bench drops vrec from vdd to 0.6 V and back within 1 ms. At
+slow_cold the core stops at 0.6 V, and the start-up gate x follows vrec down
+only to the dip level through the junction of xmx. When vrec came back, xms
+saw 0.57 V of gate drive, below a regular-Vt threshold at ss and 0 C, and the
+core restarted on leakage 172 us after the ramp (bias_brownout allows 100 us).
+A wider regular-Vt xms (2/0.5 um) changed nothing. A low-Vt xms at 2/0.5 um
+restarted at once but leaked into ng at fast_hot and raised every output from
+26.6 to 38.4 nA. At 0.42/4 um low Vt it restarts at every corner and adds
+0.3% at fast_hot.

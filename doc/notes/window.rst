@@ -18,3 +18,29 @@ The first typical run flipped in order with 67% efficiency but read sequence_ok 
 end of the flip. Switching edges couple spikes of 50 uA for about a nanosecond into both pass devices,
 and the rules tested single samples against 100 nA and 1 uA. The held-off rule now takes each diode's
 charge over the flip (below 0.1 nC), and the onset needs 1 uA averaged over 10 us.
+
+Time reversal in the co-simulation
+----------------------------------
+
+At fast_hot the window and start runs stopped with "time reversal in Icarus Shim VPI": at a clock edge
+that moved hold, the co-simulator had advanced 0.5 ns past the time point that the analog solver then
+accepted, and ngspice counts the message as an error, which voids the run. Declaring the model
+irreversible alone did not help, and longer bridge delays made it worse (42 messages). With the
+sequencer's outputs 10 ns behind the clock edge (d_cosim delay) the fast_hot run was clean, and so
+were all runs of the CI that followed.
+
+Early flip in the start bench
+-----------------------------
+
+The start bench first released en 2 us into the run, as the window does. The blocks start from rest,
+and cond_p stayed high until 4.3 us while the comparator's bias came up, so the sequencer saw a
+conduction and fired a regular flip at 147 us, far from the peak (33% of a 1.3 V swing, then a second,
+idle flip). en now rises at 50 us, after the blocks settle, which is what the system's power-good does.
+The window keeps 2 us because p conducts from its start.
+
+Gear in the whole-IP benches
+----------------------------
+
+Gear integration removes the ringing of the sense currents, but with the sequencer in Icarus it made
+ngspice retract time points that the co-simulator had passed, so the whole-IP benches stay on the
+trapezoidal rule and the reverse charge is netted over bins instead.
