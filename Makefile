@@ -6,9 +6,9 @@ CONFIG := signoff/solflip.toml
 # tools/setup.sh makes the Python environment, and the benches' post scripts find it first
 export PATH := $(CURDIR)/build/venv/bin:$(PATH)
 
-.PHONY: all rtl synth window test signoff tables crossings clean
+.PHONY: all rtl synth layout layout-png window test signoff tables crossings clean
 
-all: rtl synth
+all: rtl synth layout
 
 rtl: build/rtl/sequencer.vvp
 synth: build/synth/sequencer.spice
@@ -27,6 +27,17 @@ build/synth/sequencer.json: rtl/sequencer.sv rtl/synth.ys build/synth/sky130_fd_
 
 build/synth/sequencer.spice: build/synth/sequencer.json tools/sequencer_netlist.py
 	python3 tools/sequencer_netlist.py $< $@
+
+# drawn cells; the GDS is built, never committed
+layout: build/gds/ad.gds
+
+build/gds/ad.gds: layout/ad.py
+	python3 layout/ad.py $@
+
+# committed picture of the layout, drawn by KLayout's Python module
+PYTHON_EXE ?= python3
+layout-png: build/gds/ad.gds
+	$(PYTHON_EXE) layout/png.py $< doc/ad_layout.png
 
 # main job: the whole IP through one zero crossing at the typical corner
 window: all

@@ -2,22 +2,14 @@ Solflip active diode regulation loop, broken at the pass gate
 
 .param iload=1u
 
-* drive half of ad, its gate output broken from the pass device by the inductor
-xdrive in out 0 ib hold cond gd ad_drive
+* ad with its pass gate opened and gd brought out: gp drives the pass channel, and a
+* copy of the pass device on held nodes (inl, outl) keeps the gate load on gd
+xad in out 0 ib hold cond gd gp inl outl ad_open
 lbreak gd gp 1e9
 cinj inj gp 1
 vinj inj 0 dc 0 ac 1
-
-* pass device, the same kit device and size as xpass in ad
-xpassb in gp out out sky130_fd_pr__pfet_01v8 w=80 l=0.18 nf=16 as=13 ad=13 ps=100 pd=100
-
-* A second pass device with its channel on held nodes restores the gate load on gd.
-xpassl inl gd outl outl sky130_fd_pr__pfet_01v8 w=80 l=0.18 nf=16 as=13 ad=13 ps=100 pd=100
 vinl inl 0 {vdd}
 voutl outl 0 {vdd}
-
-* whole ad, unpowered, so that both halves are in the netlist
-xunused 0 0 0 0 0 0 ad
 
 * piezo node: loaded motional current into C_peh
 iin 0 in {iload}

@@ -13,7 +13,7 @@ set wr_singlescale
 set wr_vecnames
 save v(p) v(n) v(vrec) i(vcl) v(clk) v(xcore.hold_sw) v(cond_p) v(cond_n) v(rise_p) v(rise_n)
 + i(v.xcore.vsense_adp) i(v.xcore.vsense_adn)
-tran 0.2u 5m 0 2u uic
+tran 0.2u 5m 0 0.1u uic
 let i_adp = i(v.xcore.vsense_adp)
 let i_adn = i(v.xcore.vsense_adn)
 wrdata start.txt v(p) v(n) v(vrec) i(vcl) i_adp i_adn v(xcore.hold_sw) v(clk) v(cond_p) v(cond_n) v(rise_p) v(rise_n)

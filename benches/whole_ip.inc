@@ -6,6 +6,10 @@
 .param rl = 1e12
 .param vref_level = {(vdd + 0.06) / 2}
 
+* Damped trapezoidal rule: undamped, the clock buffer's output rang from point to point after an edge,
+* into full-swing runts that the sequencer took as clock edges. Gear is no option with d_cosim.
+.option xmu=0.4
+
 * Van Dyke transducer
 * The run starts from initial conditions (uic), because an operating point cannot hold the motional
 * current, and step sources that preset it stalled the first time steps. The blocks start from rest.

@@ -5,11 +5,6 @@
 * L = 0.18 rather than 0.15: off-leakage at ff 70 C and 1.8 V falls from 17 nA/um to 0.05 nA/um,
 * and 80 um keeps 144 Ohm at ss 0 C with a 1.2 V gate.
 xpass in gd out out sky130_fd_pr__pfet_01v8 w=80 l=0.18 nf=16 as=13 ad=13 ps=100 pd=100
-xdrive in out vss ib hold cond gd ad_drive
-.ends ad
-
-* Comparator and gate drive, split from the pass device so that the loop bench can break gd
-.subckt ad_drive in out vss ib hold cond gd
 
 * bias sink, 4 units of 5 nA
 xmb1 ib ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
@@ -68,15 +63,4 @@ xmi1p condb k out out sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 nf=1 as=0.12 ad=0
 xmi2n cond condb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
 * L = 0.2 because the idle output is low, and a 0.15 um PMOS leaks 22 nA/um at ff 70 C
 xmi2p cond condb out out sky130_fd_pr__pfet_01v8 w=1 l=0.2 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-
-* wire
-cw_ib ib vss 3f
-cw_bg bg vss 3f
-cw_c c vss 3f
-cw_gd gd vss 10f
-cw_k k vss 2f
-cw_condb condb vss 2f
-cw_cond cond vss 3f
-cw_holdb holdb vss 2f
-
-.ends ad_drive
+.ends ad

@@ -74,6 +74,8 @@ the blocks have settled from rest (2 us in the window, where p conducts from the
      - first time after the first flip that the other diode carries 1 uA averaged over the next 10 us
    * - flips_before_onset
      - flips that start before that onset, the first included
+   * - clock_runts
+     - runts of the sequencer's clock over the run, by the rule of the ro bench below
    * - works
      - the first flip reverses v(p) − v(n), the other diode's onset follows with no flip between, and the
        net charge into C_L from the onset to the end of the run is positive
@@ -82,6 +84,6 @@ Clock
 -----
 
 The ro bench writes the clock at the sequencer's input (the output of its kit buffer) over at least 500
-cycles. A runt is an interval between rising edges at vdd/2 shorter than a quarter of the median period
-(short_intervals), or an excursion that leaves a quarter of the swing from one rail and returns to it
+cycles. A runt is a phase between successive crossings of vdd/2, rising or falling, shorter than a
+quarter of the median phase (short_phases), or an excursion that leaves a quarter of the swing from one rail and returns to it
 without reaching three quarters (partial_pulses). runts is their sum, so one runt can count twice.

@@ -219,3 +219,24 @@ those figures. The findings and what covers them now:
      - medium
      - Already handled: the locked charge rows stand at slow_cold only; elsewhere the figure is printed
      - charge_into_cl_slow, charge_into_cl_slow_loaded
+   * - 22
+     - Wiring estimates on the active diode's inner nets were low
+     - Extraction puts 32 fF on bg, 29 fF on c and 26 fF on gd, against 3, 3 and 10 fF estimated
+     - low
+     - The loop margin at typical falls from 84.8 to 79.8 degrees; every bench now simulates the
+       extraction
+     - ad_stability
+   * - 23
+     - A flat drawn cell has no seam at which to break the loop
+     - The loop bench broke gd between two subcircuits
+     - medium
+     - ad is one subcircuit, and the loop bench opens the pass gate in the netlist that it is given, the
+       extraction or the schematic
+     - ad_stability
+   * - 24
+     - A linear threshold gradient across the comparator would add a fixed offset
+     - With the devices side by side, the in side's centroid would sit 16.5 um from xm2
+     - medium
+     - xm1a, xm2 and xm1b in three equal wells in that order, and the mirror units interleaved, so every
+       centroid coincides
+     - comparator_offset (extracted, 30 samples); doc/layout.rst

@@ -180,6 +180,8 @@ def idle_start(data, vdd):
     threshold = vdd / 2
     flips = on_intervals(t, data["v(xcore.hold_sw)"], threshold)
     figures = {"flips": len(flips)}
+    cycles, median, short, partial = clock_runts(t, data["v(clk)"], vdd, WINDOW_CLOCK_CYCLES)
+    figures["clock_runts"] = short + partial
     if not flips:
         figures["works"] = 0
         return figures
@@ -206,15 +208,15 @@ def idle_start(data, vdd):
 
 
 def clock_runts(time, level, vdd, min_cycles=MIN_CLOCK_CYCLES):
-    """Count the runts of a clock: intervals between rising edges at vdd/2 shorter than a quarter of the
-    median period, and excursions that leave a quarter of the swing from one rail and come back to it
-    without reaching three quarters. Returns (cycles, median period, short intervals, partial pulses)."""
-    edges = waveforms.crossings(time, level, vdd / 2, +1)
-    if len(edges) < min_cycles + 1:
-        raise WaveformError(f"{max(len(edges) - 1, 0)} clock cycles, fewer than {min_cycles}")
-    intervals = np.diff(edges)
-    median = float(np.median(intervals))
-    short = int(np.count_nonzero(intervals < median / 4))
+    """Count the runts of a clock: phases between successive crossings of vdd/2 shorter than a quarter of
+    the median phase, and excursions that leave a quarter of the swing from one rail and come back to it
+    without reaching three quarters. Returns (cycles, median period, short phases, partial pulses)."""
+    rising = waveforms.crossings(time, level, vdd / 2, +1)
+    if len(rising) < min_cycles + 1:
+        raise WaveformError(f"{max(len(rising) - 1, 0)} clock cycles, fewer than {min_cycles}")
+    median = float(np.median(np.diff(rising)))
+    phases = np.diff(waveforms.crossings(time, level, vdd / 2))
+    short = int(np.count_nonzero(phases < float(np.median(phases)) / 4))
 
     low, high = 0.25 * vdd, 0.75 * vdd
     partial, rail, away = 0, None, False
@@ -225,13 +227,13 @@ def clock_runts(time, level, vdd, min_cycles=MIN_CLOCK_CYCLES):
         else:
             partial += int(away and here == rail)
             rail, away = here, False
-    return len(intervals), median, short, partial
+    return len(rising) - 1, median, short, partial
 
 
 def ro(data, vdd):
     """Clock at the sequencer's input: frequency from the median period, and its runts."""
     cycles, median, short, partial = clock_runts(data["time"], data["v(clkb)"], vdd)
-    return {"cycles": cycles, "f_median_khz": 1e-3 / median, "short_intervals": short, "partial_pulses": partial,
+    return {"cycles": cycles, "f_median_khz": 1e-3 / median, "short_phases": short, "partial_pulses": partial,
             "runts": short + partial}
 
 
@@ -269,7 +271,7 @@ def _ro(folder):
     return ro(waveforms.read(folder / "ro.txt", ["v(clkb)"]), _vdd())
 
 
-START_COLUMNS = ["v(p)", "v(n)", "v(vrec)", "i(vcl)", "i_adp", "i_adn", "v(xcore.hold_sw)"]
+START_COLUMNS = ["v(p)", "v(n)", "v(vrec)", "i(vcl)", "i_adp", "i_adn", "v(xcore.hold_sw)", "v(clk)"]
 
 
 def _start(folder):

@@ -174,11 +174,22 @@ def test_a_dip_in_the_high_phase_is_a_runt(level, short, partial):
     # stays short of the low quarter) and to 1.0 V (stays above mid-rail but leaves the high quarter).
     time = np.arange(0, 4.2e-3, 20e-9)
     clock = square_clock(time, 125e3)
-    dip = (time > 2.0e-3 + 1e-6) & (time < 2.0e-3 + 1.2e-6)
+    dip = (time > 2.0e-3 + 1.5e-6) & (time < 2.0e-3 + 1.7e-6)
     clock[dip] = level
     figures = measure.ro({"time": time, "v(clkb)": clock}, 1.5)
-    assert (figures["short_intervals"], figures["partial_pulses"]) == (short, partial)
+    assert (figures["short_phases"], figures["partial_pulses"]) == (short, partial)
     assert figures["f_median_khz"] == pytest.approx(125, rel=1e-3)
+
+
+def test_a_pulse_just_after_a_fall_is_a_runt():
+    # 0.1 us after a falling edge the clock goes high again for 0.06 us, as the whole-IP window showed:
+    # the periods between rising edges stay above a quarter of the median, the two short phases do not.
+    time = np.arange(0, 4.2e-3, 10e-9)
+    clock = square_clock(time, 125e3)
+    fall = 2.0e-3 + 4e-6
+    assert clock[np.searchsorted(time, fall - 1e-7)] > 1.4 and clock[np.searchsorted(time, fall + 5e-8)] < 0.1
+    clock[(time > fall + 1e-7) & (time < fall + 1.6e-7)] = 1.5
+    assert measure.ro({"time": time, "v(clkb)": clock}, 1.5)["short_phases"] == 2
 
 
 def test_too_few_clock_cycles_are_refused():
@@ -198,7 +209,8 @@ def synthetic_start(flip_at=1.2e-3, onset_at=3.4e-3, second_flip=None):
         hold[(time >= second_flip) & (time < second_flip + 0.3e-3)] = 1.8
     forward = np.where(time >= onset_at, 30e-6, 0.0)
     return {"time": time, "v(p)": np.maximum(v_pn, 0), "v(n)": np.maximum(-v_pn, 0), "v(vrec)": np.full_like(time, 1.8),
-            "i(vcl)": forward, "i_adp": np.zeros_like(time), "i_adn": forward, "v(xcore.hold_sw)": hold}
+            "i(vcl)": forward, "i_adp": np.zeros_like(time), "i_adn": forward, "v(xcore.hold_sw)": hold,
+            "v(clk)": square_clock(time, 125e3, 1.8)}
 
 
 def test_start_reports_the_first_flip_and_the_conduction_after_it():

@@ -23,8 +23,8 @@ L (um)     off at ff 70 C, 1.8 V   on at ss 0 C, 1.2 V gate
 At 0.18 um, 80 um gives 144 Ohm and 3.7 nA. The gate area grows 2.4 times,
 but the regulation loop kept its margin (84, 80 and 89 degrees at 1 uA at
 typical, slow_cold and fast_hot, 127 degrees or more at 60 uA), so the gate
-drive was left as it was. ad_loop copies the device into xpassb and
-xpassl.
+drive was left as it was. The loop bench opens the pass gate in whichever
+netlist of ad it is given (see Loop bench on the flat cell below).
 
 The output inverter of the cond buffer (xmi2p) is off while idle, with all of
 vrec across it. It moved from L = 0.15 to 0.2 um, which cut its leakage from
@@ -102,3 +102,37 @@ current ring from point to point by a few hundred nA, and the reverse-charge
 integral, which takes only the positive part, turned that into up to 0.14 nC.
 The bench now uses Gear integration, which gives a steady 11 nA after
 turn-off at fast_hot (the comparator's own draw).
+
+Dummies in the layout
+---------------------
+The first layout put the dummy strips under the same gate as the devices
+beside them, with source and drain tied. netgen kept them (13 NMOS in the
+layout against 12 in the schematic), because only a device with every
+terminal on one net is dropped. Each dummy now has a gate of its own, and li
+ties that gate to both of its rows.
+
+Vias of one net too close
+-------------------------
+Where a rising and a falling drop of the same net met one track less than
+0.32 um apart, two vias landed 0.15 um apart (KLayout via.2, and via.1a where
+they merged). The script now places one via and bridges the second drop to
+it in metal 1.
+
+Ties too far
+------------
+The second and third rows had a tie at their left end only, and Magic
+flagged diffusion more than 15 um from it (LU.2, LU.3). Both rows now have a
+tie at each end.
+
+Loop bench on the flat cell
+---------------------------
+The loop bench used to break gd between two subcircuits, the drive and the
+pass device. The drawn cell is flat, and its extraction has no such seam. ad
+is now one subcircuit, and ``benches/ad_loop.py`` opens the pass gate in
+the netlist that signoff hands it. Every finger of the pass device gets its
+gate on gp, and a copy of it on held nodes stays on gd as its load. At
+typical the margin at 1 uA is 84.8 degrees on the schematic (no wire
+estimates) and 79.8 degrees extracted. The extraction puts 32 fF on bg and
+29 fF on c, ten times the estimates. At 60 uA the loop gain is 2.0 dB at DC
+in both, and the margin there is 141 degrees.
+

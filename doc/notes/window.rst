@@ -44,3 +44,21 @@ Gear in the whole-IP benches
 Gear integration removes the ringing of the sense currents, but with the sequencer in Icarus it made
 ngspice retract time points that the co-simulator had passed, so the whole-IP benches stay on the
 trapezoidal rule and the reverse charge is netted over bins instead.
+
+Clock runts from trapezoidal ringing
+------------------------------------
+
+Reading the window's clock after the active diode was drawn showed short extra pulses: about 0.1 us
+after a falling edge the clock went high again for 0.06 us, four to eight times a run, on the schematic
+too. The sequencer counts every such pulse as a clock edge, and one that fell inside the flip left
+sequence_ok at 0 on the schematic at typical. The pulses were single time points. The kit buffer's
+output node has no load in the bench (the sequencer is in Icarus), and after an edge the trapezoidal
+rule made it swing from rail to rail between points. The ro bench, at 20 ns steps, never showed them.
+A 0.5 us maximum step changed nothing, and 0.1 us cut them to one or two a run. The whole-IP benches now
+damp the trapezoidal rule (xmu = 0.4) and step at most 0.1 us, and the start bench at typical showed
+none.
+
+The runt count had missed them. It counted rising-edge intervals under a quarter of the median period,
+and an extra pulse early in the low phase splits the period into two long parts (4.5 and 3.8 us). The
+count now takes every phase between successive crossings of mid-rail, rising or falling, and a phase
+under a quarter of the median is a runt. A pytest case plants the pulse that the window showed.
