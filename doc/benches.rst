@@ -84,6 +84,6 @@ Clock
 -----
 
 The ro bench writes the clock at the sequencer's input (the output of its kit buffer) over at least 500
-cycles. A runt is a phase between successive crossings of vdd/2, rising or falling, shorter than a
+cycles, counted from 20 us, once the supplies have ramped up (10 us) and the ring has started. A runt is a phase between successive crossings of vdd/2, rising or falling, shorter than a
 quarter of the median phase (short_phases), or an excursion that leaves a quarter of the swing from one rail and returns to it
 without reaching three quarters (partial_pulses). runts is their sum, so one runt can count twice.

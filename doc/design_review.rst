@@ -240,3 +240,11 @@ those figures. The findings and what covers them now:
      - xm1a, xm2 and xm1b in three equal wells in that order, and the mirror units interleaved, so every
        centroid coincides
      - comparator_offset (extracted, 30 samples); doc/layout.rst
+   * - 25
+     - Full-swing clock runts in the whole-IP benches, which the runt count missed
+     - One time point high 0.1 us after a falling edge, four to eight times a run; one inside the flip
+       broke the sequence on the schematic at typical
+     - high
+     - The trapezoidal rule is damped (xmu = 0.4) with 0.1 us steps, and a runt is now any phase under a
+       quarter of the median, rising or falling
+     - clock_runts in the window and start benches; pytest case of the pulse

@@ -43,8 +43,12 @@ From the bottom up:
      - its own well at out, so the body is at out as in the schematic
 
 The cell is 50.7 by 55.0 um, 2788 um² (signoff's ``ad.area_um2``). Magic extracts 187 fF of wiring
-capacitance (``ad.wiring_fF``), most of it on vss, out and in. Among the internal nets, bg carries 32 fF,
-c 29 fF and gd 26 fF, where the schematic had estimated 3, 3 and 10 fF.
+capacitance (``ad.wiring_fF``). The ports out and in carry 56 and 45 fF of it. Among the internal nets,
+bg carries 32 fF, c 29 fF and gd 26 fF, where the schematic had estimated 3, 3 and 10 fF. Only
+capacitance is extracted. The pass current runs along the in and out tracks above the comparator row,
+which by the sheet resistance of metal 2 adds a few ohms to the pass device's 144 Ohm at slow_cold. This
+was estimated, not simulated. The comparator's sources reach the same nets through the spines at the
+left edge and carry only nanoamperes.
 
 Comparator pair
 ---------------

@@ -24,6 +24,8 @@ WINDOW_S = 2e-3
 # use charge or an average rather than a single sample.
 HELD_OFF_C = 0.1e-9
 MIN_CLOCK_CYCLES = 500
+# The ro bench ramps its supplies over the first 10 us, while the sequencer would still be in reset.
+RO_SETTLED_S = 20e-6
 WINDOW_CLOCK_CYCLES = 100
 C_PEH = 100e-9
 ONSET_A = 1e-6
@@ -231,8 +233,10 @@ def clock_runts(time, level, vdd, min_cycles=MIN_CLOCK_CYCLES):
 
 
 def ro(data, vdd):
-    """Clock at the sequencer's input: frequency from the median period, and its runts."""
-    cycles, median, short, partial = clock_runts(data["time"], data["v(clkb)"], vdd)
+    """Clock at the sequencer's input once the supplies are up: frequency from the median period, and its
+    runts."""
+    settled = data["time"] >= RO_SETTLED_S
+    cycles, median, short, partial = clock_runts(data["time"][settled], data["v(clkb)"][settled], vdd)
     return {"cycles": cycles, "f_median_khz": 1e-3 / median, "short_phases": short, "partial_pulses": partial,
             "runts": short + partial}
 

@@ -192,6 +192,14 @@ def test_a_pulse_just_after_a_fall_is_a_runt():
     assert measure.ro({"time": time, "v(clkb)": clock}, 1.5)["short_phases"] == 2
 
 
+def test_the_supply_ramp_is_not_counted():
+    # a 0.05 us phase at 9.6 us, while the supplies ramp, as the mismatch samples showed
+    time = np.arange(0, 4.2e-3, 10e-9)
+    clock = square_clock(time, 125e3)
+    clock[(time > 9.6e-6) & (time < 9.65e-6)] = 0.0
+    assert measure.ro({"time": time, "v(clkb)": clock}, 1.5)["runts"] == 0
+
+
 def test_too_few_clock_cycles_are_refused():
     time = np.arange(0, 1e-3, 20e-9)
     with pytest.raises(WaveformError, match="fewer than 500"):

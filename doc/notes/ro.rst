@@ -101,3 +101,10 @@ slower clk edge moved 60 nA of crowbar into the kit buffer. It was dropped.
 over the samples), down from 98.7 nA but short of the 80 nA aim. Most of the rest is the bias unit
 (26.6 nA), the 13 nA mirror branch and crowbar in the starved stages while
 their inputs slew, which scales with the starving current.
+
+Runts during the supply ramp
+----------------------------
+Once runts were counted by phase (see the window notes), three of the 30 mismatch samples at typical
+showed one short phase (0.05 to 0.23 us) near 9.6 us, while the bench's supplies were still ramping and
+the ring was starting. The sequencer is in reset then. The count now starts at 20 us, and the 33 runs of
+that CI read 0 runts from there on.
