@@ -21,6 +21,8 @@ first cut                                    -7.6       CI run of the first land
 pass device 80/0.18 um, clock with Schmitt   -7.7       ``signoff sim signoff/solflip.toml window
 stage, idle trigger in the sequencer                    --corner slow_cold``, peak detector stand-in
 the same with the peak detector              -7.5       CI run of the commit that adds the detector
+active diode extracted, whole-IP benches on   -7.6       CI run of commit 7487959
+the damped trapezoidal rule
 ===========================================  =========  ===========================================
 
 Candidate attempts, each with its cost: a faster clock within 80 to 200 kHz shortens both the 16-cycle

@@ -21,8 +21,9 @@ def main(run, output):
              "tools/crossings/crossings.toml); do not edit -->", "",
              "# Crossings", "",
              "Each block's short benches at the corners that the specification's ranges allow beyond the three "
-             "of the sign-off, on the schematics. The limits are the sign-off's. The first table is the sign-off's "
-             "own verdict, worst corner first; the second gives every corner.", "",
+             "of the sign-off, with the active diode extracted and every other block as its schematic. The "
+             "limits are the sign-off's. The first table is the sign-off's own verdict, worst corner first; the "
+             "second gives every corner.", "",
              verdicts, "",
              "| Row | " + " | ".join(corners) + " |",
              "|---|" + "---|" * len(corners)]

@@ -2,13 +2,13 @@
 
 # Crossings
 
-Each block's short benches at the corners that the specification's ranges allow beyond the three of the sign-off, on the schematics. The limits are the sign-off's. The first table is the sign-off's own verdict, worst corner first; the second gives every corner.
+Each block's short benches at the corners that the specification's ranges allow beyond the three of the sign-off, with the active diode extracted and every other block as its schematic. The limits are the sign-off's. The first table is the sign-off's own verdict, worst corner first; the second gives every corner.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| ad_falling | at most 80 | -38.295 | us | slow_low_rc | -76.176 | -38.295 | met on the schematic |
-| ad_reverse | at most 3 | 0.029581 | nC | fast_high_rc | 0.0097064 | 0.029581 | met on the schematic |
-| ad_stability | at least 45 | 79.223 | deg | slow_low_rc | 79.223 | 91.065 | met on the schematic |
+| ad_falling | at most 80 | -40.511 | us | fast_cold | -78.765 | -40.511 | met on the schematic |
+| ad_reverse | at most 3 | 0.037209 | nC | fast_high_rc | 0.0099796 | 0.037209 | met on the schematic |
+| ad_stability | at least 45 | 73.062 | deg | slow_low_rc | 73.062 | 88.506 | met on the schematic |
 | ro_frequency | at least 80, at most 200 | 80.827 | kHz | fast_high_rc | 80.827 | 171.63 | met on the schematic |
 | ro_runts | at most 0 | 0 |  | slow_hot | 0 | 0 | met on the schematic |
 | regulation | at most 3 | 0.52776 | % | fast_high_rc | 0.39919 | 0.52776 | met on the schematic |
@@ -23,9 +23,9 @@ Each block's short benches at the corners that the specification's ranges allow 
 
 | Row | slow_hot | fast_cold | slow_low_rc | fast_high_rc | typical_cold | typical_hot | fast_cold_high |
 |---|---|---|---|---|---|---|---|
-| ad_falling | -49.601 | -38.753 | -38.295 | -76.176 |  |  |  |
-| ad_reverse | 0.00994247 | 0.0105872 | 0.00970638 | 0.0295807 |  |  |  |
-| ad_stability | 81.9921 | 83.6926 | 79.2231 | 91.0648 |  |  |  |
+| ad_falling | -55.53 | -40.511 | -43.545 | -78.765 |  |  |  |
+| ad_reverse | 0.010338 | 0.0112516 | 0.0099796 | 0.0372092 |  |  |  |
+| ad_stability | 76.6031 | 79.2807 | 73.0619 | 88.5063 |  |  |  |
 | ro_frequency | 171.63 | 164.139 | 168.863 | 80.8273 |  |  |  |
 | ro_runts | 0.0 | 0.0 | 0.0 | 0.0 |  |  |  |
 | regulation | 0.4283293 | 0.4371439 | 0.3991946 | 0.5277603 | 0.4285274 | 0.4480317 |  |
