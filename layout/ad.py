@@ -155,20 +155,20 @@ class Drawing:
             self.rect("lvtn", left - LVT, y - LVT, right + LVT, y + l + LVT)
         return x1
 
-    def tap(self, x, y0, y1, kind, net, direction, owner, horizontal=False):
-        """Well or substrate tie; kind is the implant, n in a well, p in the substrate."""
-        if horizontal:
-            self.rect("tap", x[0], y0, x[1], y0 + 0.41)
-            self.rect("nsdm" if kind == "n" else "psdm", x[0] - IMPLANT, y0 - IMPLANT, x[1] + IMPLANT, y0 + 0.41 + IMPLANT)
-            lx0, ly0, lx1, ly1 = self.squares("licon", x[0] + 0.12, x[1] - 0.12, y0 + 0.12, y0 + 0.29, LICON_SPACE)
-            self.rect("li", lx0 - 0.08, ly0, lx1 + 0.08, ly1)
-            mx0, my0, mx1, my1 = self.squares("mcon", lx0, lx1, ly0, ly1, MCON_SPACE)
-            self.rect("met1", mx0 - 0.06, my0 - 0.03, mx1 + 0.06, my1 + 0.03)
-            return [(mx0 + 0.5 * CONTACT, my0), (mx1 - 0.5 * CONTACT, my0)]
+    def tap(self, x, y0, y1, kind, net, direction, owner):
+        """Well or substrate tie column; kind is the implant, n in a well, p in the substrate."""
         self.rect("tap", x, y0, x + 0.41, y1)
         self.rect("nsdm" if kind == "n" else "psdm", x - IMPLANT, y0 - IMPLANT, x + 0.41 + IMPLANT, y1 + IMPLANT)
         self.column(x, x + 0.41, y0, y1, net, direction, owner, diff_margin=0.12)
         return x + 0.41
+
+    def tie_row(self, x0, x1, y, net, owner):
+        """Substrate tie along a row, with drops at both ends and in the middle."""
+        self.rect("tap", x0, y, x1, y + 0.41)
+        self.rect("psdm", x0 - IMPLANT, y - IMPLANT, x1 + IMPLANT, y + 0.41 + IMPLANT)
+        _, met_y0, met_y1 = self.row_contact(x0, x1, y + 0.12, y + 0.29, net, "up", owner)
+        for x in (x0 + 0.5, x1 - 0.5):
+            self.pin(x, (met_y0 + met_y1) / 2, "up", net, owner)
 
     def implant(self, kind, boxes, margin=IMPLANT):
         x0 = min(b[0] for b in boxes) - margin
@@ -176,7 +176,6 @@ class Drawing:
         x1 = max(b[2] for b in boxes) + margin
         y1 = max(b[3] for b in boxes) + margin
         self.rect("nsdm" if kind == "n" else "psdm", x0, y0, x1, y1)
-        return x0, y0, x1, y1
 
     def well(self, boxes):
         x0 = min(b[0] for b in boxes) - WELL
@@ -184,7 +183,6 @@ class Drawing:
         x1 = max(b[2] for b in boxes) + WELL
         y1 = max(b[3] for b in boxes) + WELL
         self.rect("nwell", x0, y0, x1, y1)
-        return x0, y0, x1, y1
 
     # wiring
     def channel(self, y, nets, rising, falling):
@@ -255,9 +253,7 @@ def draw():
     array_roles = ["c", "b", "c", "s", "c", "b", "r1", "r2", "b", "c", "s", "c", "b", "c"]
     array_x = x_rows + 1.5
     array_right = array_x + 2 * 2.9 + len(array_roles) * unit_pitch
-    tie_pins = d.tap((array_x, array_right), y, None, "p", "vss", "up", "tie_a", horizontal=True)
-    for x, pin_y in tie_pins + [((array_x + array_right) / 2, tie_pins[0][1])]:
-        d.pin(x, pin_y, "up", "vss", "tie_a")
+    d.tie_row(array_x, array_right, y, "vss", "tie_a")
     y += 0.41
 
     # nmos mirror array: 14 units of 2/8 and two dummies on one gate, centroid shared per net
