@@ -6,7 +6,7 @@ CONFIG := signoff/solflip.toml
 # tools/setup.sh makes the Python environment, and the benches' post scripts find it first
 export PATH := $(CURDIR)/build/venv/bin:$(PATH)
 
-.PHONY: all rtl synth layout layout-png window test signoff tables crossings clean
+.PHONY: all rtl synth layout layout-png window flow test signoff tables crossings clean
 
 all: rtl synth layout
 
@@ -42,6 +42,10 @@ layout-png: build/gds/ad.gds
 # main job: the whole IP through one zero crossing at the typical corner
 window: all
 	signoff sim $(CONFIG) window --corner typical
+
+# stock OpenROAD flow on the sequencer, figures as signoff reads them
+flow:
+	SIGNOFF_DIR=build/flow python3 benches/flow.py
 
 test: all
 	python3 -m pytest -q tests
