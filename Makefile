@@ -6,7 +6,7 @@ CONFIG := signoff/solflip.toml
 # tools/setup.sh makes the Python environment, and the benches' post scripts find it first
 export PATH := $(CURDIR)/build/venv/bin:$(PATH)
 
-.PHONY: all rtl synth layout layout-png window flow test signoff tables crossings clean
+.PHONY: all rtl synth layout layout-png window flow test signoff tables crossings sweeps plots clean
 
 all: rtl synth layout
 
@@ -57,6 +57,19 @@ signoff: all
 crossings: all
 	signoff run tools/crossings/crossings.toml; status=$$?; \
 	python3 tools/crossings/table.py build/signoff/crossings doc/crossings.md && exit $$status
+
+# power sweeps on the model, outside CI: block runs at typical, then the model against V_rec and 1/R_L in
+# both modes; the table and plots are committed, failed runs included
+MODEL_RUN := build/signoff/solflip.sim.model/spec/model/typical
+sweeps: all
+	signoff sim $(CONFIG) model --corner typical
+	python3 tools/sweeps.py $(MODEL_RUN)/model.params doc \
+		--source "signoff sim $(CONFIG) model --corner typical (block runs with the extracted active diode)"
+
+# datasheet plots from the last whole sign-off run
+plots:
+	python3 tools/plots.py flip build/signoff/solflip/spec/window/typical doc/flip_waveform.png
+	python3 tools/plots.py quiescent build/signoff/solflip doc/quiescent_corners.png
 
 # generated sizing tables, committed
 tables:

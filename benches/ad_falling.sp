@@ -38,6 +38,12 @@ if t_fall > 0
   echo "cond_lead_us = $&cond_lead_us"
 end
 
+* forward drop, averaged over the conduction
+let vd = v(in) - v(out)
+meas tran drop avg vd from=0.1m to=2.4m
+let drop_mv = 1000*drop
+echo "drop_mv = $&drop_mv"
+
 * reverse charge after the zero crossing
 * Not from the pass device's @m[id], which ngspice gives the same sign in both directions.
 * Like the window's figure, it includes the comparator's own draw from out.

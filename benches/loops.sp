@@ -113,6 +113,21 @@ rwa_return4 lev ka_return4 5
 rwb_return4 0 kb_return4 5
 it_return4 n_return4 p_return4 pwl 0 0 0.2m 0 0.3m {itest}
 
+* short, s0 alone, passing the level that is left after four shares (at most vdd/3)
+xshort p_short n_short ka_short_1 kb_short_1 ka_short_2 kb_short_2 ka_short_3 kb_short_3 ka_short_4 kb_short_4
++ en 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vrec 0 tgbank
+ra_short_1 ka_short_1 0 1g
+rb_short_1 kb_short_1 0 1g
+ra_short_2 ka_short_2 0 1g
+rb_short_2 kb_short_2 0 1g
+ra_short_3 ka_short_3 0 1g
+rb_short_3 kb_short_3 0 1g
+ra_short_4 ka_short_4 0 1g
+rb_short_4 kb_short_4 0 1g
+rwn_short lev n_short 5
+rwp_short p_short p_wire 5
+it_short p_wire lev pwl 0 0 0.2m 0 0.3m {itest}
+
 * off-leakage, every switch open: p at vdd, n at 0, ka terminals at 0 (bank leak0) or vdd (leak1)
 xleak0 vrec 0 ka_leak0_1 kb_leak0_1 ka_leak0_2 kb_leak0_2 ka_leak0_3 kb_leak0_3 ka_leak0_4 kb_leak0_4
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vrec 0 tgbank
@@ -138,7 +153,7 @@ vmb_leak1_4 0 kb_leak1_4 0
 
 .control
 set num_threads=1
-save lev p_share1 n_share1 p_return1 n_return1 p_share2 n_share2 p_return2 n_return2 p_share3 n_share3 p_return3 n_return3 p_share4 n_share4 p_return4 n_return4
+save lev p_wire p_share1 n_share1 p_return1 n_return1 p_share2 n_share2 p_return2 n_return2 p_share3 n_share3 p_return3 n_return3 p_share4 n_share4 p_return4 n_return4
 save vma_leak0_1#branch vmb_leak0_1#branch vma_leak0_2#branch vmb_leak0_2#branch vma_leak0_3#branch vmb_leak0_3#branch vma_leak0_4#branch vmb_leak0_4#branch
 save vma_leak1_1#branch vmb_leak1_1#branch vma_leak1_2#branch vmb_leak1_2#branch vma_leak1_3#branch vmb_leak1_3#branch vma_leak1_4#branch vmb_leak1_4#branch
 tran 2u 5m 0 10u
@@ -185,6 +200,9 @@ meas tran rmax_return4 max r_return4 from=0.5m to=5m
 if rmax_return4 > r_loop_ohm
   let r_loop_ohm = rmax_return4
 end
+
+let r_short = (v(lev) - v(p_wire)) / 100u
+meas tran r_short_ohm max r_short from=0.5m to=1.833m
 
 * leakage, averaged over the 5 ms between flips
 let leak_max_na = 0
@@ -255,6 +273,7 @@ end
 
 echo "r_loop_ohm = $&r_loop_ohm"
 echo "leak_max_na = $&leak_max_na"
+echo "r_short_ohm = $&r_short_ohm"
 echo "r_share1_ohm = $&rmax_share1"
 echo "r_return1_ohm = $&rmax_return1"
 echo "r_share2_ohm = $&rmax_share2"

@@ -48,32 +48,36 @@ ren en_source en 1k
 vmode mode_source 0 {vdd}
 rmode mode_source mode 1k
 
+* power averaged over this span
+.csparam avg_from = 100u
+.csparam avg_to = 200u
+
 .control
 set num_threads=1
 save i(vmeter) v(clk) v(clk_seq) v(vrec_source) @m.xcore.xreg.xshunt.xms.msky130_fd_pr__nfet_01v8[id]
 + v(hold) v(s0) v(s1) v(s2) v(s3) v(s4) v(s5) v(s6) v(s7) v(s8) v(s9) v(s10) v(s11) v(s12) v(s13) v(s14) v(s15) v(s16)
 
-tran 20n 200u 0 20n
-meas tran supply_avg avg i(vmeter) from=100u to=200u
+tran 20n $&avg_to 0 20n
+meas tran supply_avg avg i(vmeter) from=$&avg_from to=$&avg_to
 let p_uw = supply_avg * v(vrec_source)[0] * 1e6
 let i_na = supply_avg * 1e9
 echo "p_uw = $&p_uw"
 echo "i_na = $&i_na"
 
 * shunt current beside the power
-meas tran shunt_avg avg @m.xcore.xreg.xshunt.xms.msky130_fd_pr__nfet_01v8[id] from=100u to=200u
+meas tran shunt_avg avg @m.xcore.xreg.xshunt.xms.msky130_fd_pr__nfet_01v8[id] from=$&avg_from to=$&avg_to
 let i_shunt_na = shunt_avg * 1e9
 echo "i_shunt_na = $&i_shunt_na"
 
 * the oscillator must be running while the power is taken
 let half = v(vrec_source)[0] / 2
-meas tran clock_start when v(clk)=$&half rise=2 from=100u
-meas tran clock_stop when v(clk)=$&half rise=7 from=100u
-let clock_khz = 5 / (clock_stop - clock_start) * 1e-3
+meas tran clock_start when v(clk)=$&half rise=2 from=$&avg_from
+meas tran clock_stop when v(clk)=$&half rise=4 from=$&avg_from
+let clock_khz = 2 / (clock_stop - clock_start) * 1e-3
 echo "clock_khz = $&clock_khz"
-meas tran sequencer_start when v(clk_seq)=$&half rise=2 from=100u
-meas tran sequencer_stop when v(clk_seq)=$&half rise=7 from=100u
-let sequencer_clock_khz = 5 / (sequencer_stop - sequencer_start) * 1e-3
+meas tran sequencer_start when v(clk_seq)=$&half rise=2 from=$&avg_from
+meas tran sequencer_stop when v(clk_seq)=$&half rise=4 from=$&avg_from
+let sequencer_clock_khz = 2 / (sequencer_stop - sequencer_start) * 1e-3
 echo "sequencer_clock_khz = $&sequencer_clock_khz"
 
 * every edge of hold and the switch drives after reset; the power holds only where there are none

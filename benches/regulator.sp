@@ -24,5 +24,7 @@ let err = abs(v(vrec) - 1.5)/1.5*100
 meas dc error_pct max err
 meas dc vrec_min_v min v(vrec)
 meas dc vrec_max_v max v(vrec)
+meas dc vrec_zero_v find v(vrec) at=0
+meas dc vrec_full_v find v(vrec) at=60u
 .endc
 .end

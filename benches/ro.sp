@@ -14,6 +14,9 @@ vib ibro ib 0
 
 xdut clk vr 0 ib ro
 
+* 500 cycles after start-up down to 72 kHz, below the slowest crossing (80.8 kHz)
+.csparam ro_stop = 7m
+
 * sequencer's clock input
 xbuf clk 0 0 vl vl clkb sky130_fd_sc_hd__buf_1
 cseq clkb 0 5f
@@ -24,8 +27,8 @@ set wr_singlescale
 set wr_vecnames
 save clk clkb vr vring#branch vib#branch
 
-* 500 cycles after start-up down to 72 kHz, below the slowest crossing (80.8 kHz); 20 ns resolves a runt
-tran 10n 7m 0 20n
+* 20 ns resolves a runt
+tran 10n $&ro_stop 0 20n
 wrdata ro.txt v(clkb)
 
 let vmid = 0.5*v(vr)[length(v(vr))-1]

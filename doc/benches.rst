@@ -8,9 +8,11 @@ circuit, ``benches/whole_ip.inc``.
 Window
 ------
 
-The run starts 0.5 ms before the zero crossing of the motional current, with the transducer, C_peh and
-the flying capacitors at their loaded steady state from ``python3 -m solflip.transducer`` and the p-side
-diode conducting. It ends 3.5 ms after the crossing.
+The window is a command bench (``benches/window.py``). It first makes the model's block runs at the
+corner and runs the model to its steady state with vrec held at the corner's vdd (doc/model.rst). The
+transistor run then starts 0.5 ms before the zero crossing of the motional current, with the transducer,
+C_peh and the flying capacitors at the model's state there, leakage included, and the p-side diode
+conducting. It ends 3.5 ms after the crossing.
 
 .. list-table::
    :header-rows: 1
@@ -32,8 +34,14 @@ diode conducting. It ends 3.5 ms after the crossing.
      - 100 × |v_after| / |v_before|
    * - flip_eff_net_pct
      - the same with the motional charge that flows into p during the flip taken off v_after, as if it all
-       stayed on C_peh (v_after − Q/100 nF): the switch network alone. About 3 nC flows during the 288 us
-       flip, which is 2 points
+       stayed on C_peh (v_after − Q/100 nF). About 3 nC flows during the 288 us flip, which is 2 points.
+       Part of that charge arrives during the shares and goes on to the capacitors, so the figure
+       overstates the correction: the model with ideal blocks reads 65.4 %, not 66.7 %
+   * - model_flip_eff_pct, model_flip_eff_net_pct
+     - the same two figures from the model at the corner, means over the p-side flips of four steady
+       periods
+   * - model_error_pp
+     - \|model_flip_eff_pct − flip_eff_pct\|, printed only when the transistors flip
    * - idle_triggers
      - flips before which neither cond was high at any time since the end of the previous flip (or the
        start of the run)
@@ -59,7 +67,7 @@ Start
 
 The run starts from the transducer's open-circuit steady state 1 ms before a positive peak of
 v(p) − v(n), with the flying capacitors empty, C_L at vdd and R_L open. en rises 50 us into the run, once
-the blocks have settled from rest (2 us in the window, where p conducts from the start). The presets come from ``python3 -m solflip.transducer --start``.
+the blocks have settled from rest (2 us in the window, where p conducts from the start). The presets come from ``python3 -m solflip.transducer``.
 
 .. list-table::
    :header-rows: 1

@@ -14,7 +14,7 @@ if [ -n "$missing" ]; then
     $sudo apt-get install -y -q --no-install-recommends $missing
 fi
 
-for tool in iverilog yosys ngspice signoff magic netgen klayout; do
+for tool in iverilog yosys ngspice signoff magic netgen klayout openroad; do
     command -v "$tool" >/dev/null 2>&1 || { echo "setup: $tool is not on PATH" >&2; exit 1; }
 done
 

@@ -1,0 +1,122 @@
+Real-number model
+=================
+
+The model (``model/solflip_model.sv``) is the analog part of Solflip written as its equations in
+SystemVerilog reals, for Icarus. It holds the loaded Van Dyke transducer with C_peh, the bridge of two
+active diodes over the NMOS pair, the 17 switches with the four 100 nF flying capacitors, the shunt
+regulator on vrec, the peak detector and the ring oscillator. The sequencer is not modelled: the harness
+(``model/model_tb.sv``) runs the RTL of ``rtl/sequencer.sv`` around the model, so the model sees the
+same hold and s that the chip makes. We use it for what the transistor benches cannot reach in CI time,
+the steady state after a few hundred milliseconds and the power into C_L over whole vibration periods.
+
+Equations
+---------
+
+Time advances in fixed steps, 0.25 us while hold is high and 1 us otherwise. Each step applies, in
+order:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Element
+     - Equation
+   * - motional branch
+     - L di/dt = A sin(2π·100 Hz·t) − R i − v_cm − v_peh, C_m dv_cm/dt = i (semi-implicit Euler); A
+       gives an open-circuit amplitude of 1.5 V across C_peh
+   * - switch network
+     - every closed pair joins C_peh to a flying capacitor through its loop resistance, seen at p − n with
+       sign +1 (ka-p with kb-n) or −1 (ka-n with kb-p); s0 joins p to n through the short's resistance.
+       Backward Euler on the star gives v_peh = (C_peh v_peh + i dt + Σ g_k σ_k v_k) / (C_peh + Σ g_k) with
+       g_k = (dt/R_k) / (1 + dt/(R_k C_k)), so charge is conserved exactly
+   * - bridge
+     - with no switch closed and hold low, a diode turns on once |v_peh| passes vrec by the comparator's
+       turn-off offset, and stays on while the motional current flows its way; |v_peh| is then held at
+       most one forward drop above vrec and the excess charge goes to vrec. At each turn-off the diode's
+       reverse charge is taken from vrec, and cond falls one cond delay after the current's zero
+   * - leakage
+     - every flying capacitor loses the worst terminal's off-leakage toward 0 V
+   * - vrec
+     - held at a given level, or C_L dv/dt = i_diodes − i_idle − v/R_L − i_shunt with
+       i_shunt = max(0, (v − v_reg)/r_reg)
+   * - peak detector
+     - rise_p is high while p − n is positive and rising, rise_n likewise, both low during hold
+   * - clock
+     - square wave at the ring oscillator's frequency
+
+The one switch resistance per loop is the worst over the signal range, as the loops bench reports it.
+At 29 Ohm a share settles in about 1.5 us against 24 us closed, so the level dependence does not show in
+the flip efficiency.
+
+Parameters
+----------
+
+The model reads one parameter file, ``name value`` per line, and stops with ``$fatal`` on a missing,
+repeated, unknown or garbled entry. ``solflip/model.py`` writes it from block runs that it makes at the
+corner through the header and netlist that signoff hands the bench, the active diode extracted:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Block run
+     - Figure
+   * - r_share1_ohm … r_return4_ohm, r_short_ohm
+     - loops (benches/loops.sp)
+     - worst loop resistance of each pair over 0 to vdd, and of s0 over 0 to vdd/3
+   * - leak_na
+     - loops
+     - worst off-leakage of any capacitor terminal over 5 ms
+   * - f_khz
+     - ro (benches/ro.sp, 1.5 ms instead of 7 ms)
+     - clock frequency over 100 cycles
+   * - drop_mv, cond_delay_us, q_rev_nc
+     - ad_falling
+     - mean forward drop, delay of cond's fall after the current's zero, reverse charge
+   * - offset_mv
+     - offset
+     - comparator turn-off offset, nominal
+   * - i_idle_na
+     - quiescent (benches/quiescent.sp, averaged over 30 to 70 us instead of 100 to 200 us)
+     - supply current of the idle IP
+   * - vreg_v, r_reg_ohm
+     - regulator
+     - vrec at no input current, and its rise over 60 uA
+
+Runs
+----
+
+The harness starts from rest with the flying capacitors empty and en released after 20 us. The flips are
+steady once the means of V_before, V_after and the four capacitor voltages over the last eight flips are
+within 50 uV of the eight before. Single flips scatter by a few tenths of a millivolt, because the trigger
+falls on the clock grid, which slides against the drive. A run that does not settle in 250 drive
+periods, or 400 flips, stops with ``$fatal``. The flip figures are then means over the p-side flips of
+four whole periods, and power is measured over the same periods:
+
+- p_net_uw is the diodes' forward energy into vrec, less their reverse charge and the IP's idle current,
+  over the time.
+- p_ratio (model bench) is p_net_uw in SSHC over Switch-only, both with vrec held at 1.5 V.
+- The window bench asks for the state 0.5 ms ahead of the zero crossing that ends the next p-side
+  conduction, which it writes as the transistor window's presets.
+
+Agreement
+---------
+
+The window bench runs the block runs, the model at the corner's vrec, and then the whole IP in
+transistors from the model's state. model_error_pp is the distance between the two flip efficiencies,
+and must be within 2 points at every corner. The figures are in the README.
+
+With nearly ideal blocks (1 Ohm loops, no leakage, drop or offset), the capacitors settle at 2/3, 1/2,
+1/3 and 1/6 of V_before (a test checks this), and flip_eff_net_pct reads 65.4 %, not 66.7 %. The motional
+charge that arrives during the share phases is shared with the capacitors, so taking all of it off
+V_after overstates the correction. flip_eff_net_pct is therefore a bookkeeping figure, and the switch
+network's own loss at typical is the 0.4 point between the model's ideal and the transistors' figure.
+
+Limits
+------
+
+- The diode is a clamp with one drop and one offset. The transistors' drop grows with current, and their
+  reverse charge is one figure per conduction.
+- The loop resistance does not follow the signal level, and there is no charge injection.
+- The peak detector has no lag or threshold.
+- The model's clock has no jitter. Its phase against the drive slides, which is what makes the flips
+  scatter.
