@@ -47,7 +47,7 @@ def compile_build(run, name):
     top, sources, options = BUILDS[name]
     for source in sources:
         if not source.is_file():
-            stop(f"{source} not found (make rtl synth builds the netlist)")
+            stop(f"{source} not found" + (" (make synth writes it)" if source == NETLIST else ""))
     command = ["iverilog", "-g2012", "-o", f"{name}.vvp", "-s", top] + options + [str(s) for s in sources]
     result = subprocess.run(command, cwd=run, capture_output=True, text=True)
     (run / f"{name}.compile.log").write_text(" ".join(command) + "\n" + result.stdout + result.stderr)
@@ -71,7 +71,7 @@ def simulate(run, name, build, plusargs, figure):
 
 
 def main():
-    if "SIGNOFF_DIR" not in os.environ:
+    if not os.environ.get("SIGNOFF_DIR"):
         stop("SIGNOFF_DIR is not set")
     run = pathlib.Path(os.environ["SIGNOFF_DIR"]).resolve()
     run.mkdir(parents=True, exist_ok=True)

@@ -1,9 +1,9 @@
-// Self-checking testbenches of the flip sequencer: directed checks, the loop through the model, and the reset test.
+// Testbenches of the flip sequencer
 
 `timescale 1ns / 1ps
 
-// The checks shared by every bench that sees a flip. Failures are counted in failures, and each one prints a line
-// starting with FAIL. DELAY_NS allows for output delays after the clock edge (zero in RTL).
+// Checks shared by the benches. Every failed check adds one to failures and prints a line starting with FAIL.
+// DELAY_NS allows for the cells' output delay after a clock edge.
 module flip_checker #(
     parameter realtime DELAY_NS = 0.0
 ) (
@@ -464,7 +464,7 @@ module sequencer_tb #(
         check.expect_quiet("7 idle, after a rise inside a Switch-only flip", 60);
         mode = 1;
 
-        // 9: The ring oscillator no longer makes runts (none at any corner over 10 mismatch samples), so no
+        // 9: the ring oscillator no longer makes runts (none at any corner over 10 mismatch samples), so no
         // runt is driven here.
 
         $display("failures = %0d", check.failures);
@@ -481,10 +481,9 @@ module sequencer_tb #(
 endmodule
 
 
-// The loop through the real-number model of the analog part, from rest, with vrec held by the model (+vrec=V).
-// Every flip must come LATENCY edges after the fall of its trigger (the last cond since the previous flip, or
-// while no diode has conducted, the last rise), with that side's polarity and the full sequence. Flips must
-// alternate, and conduction must start and trigger every flip over the last half of the run.
+// Loop through the real-number model, from rest with vrec held (+vrec=V). Each flip must start LATENCY edges
+// after its trigger fell (the last cond since the previous flip, or the last rise if no diode conducted) and
+// take that side's polarity. Over the last half of the run every flip must come from a conduction.
 module sequencer_model_tb;
     localparam int PERIODS = 8;
     localparam int LATE_PERIODS = PERIODS / 2;
@@ -602,8 +601,8 @@ module sequencer_model_tb;
 endmodule
 
 
-// Reset test: every register starts unknown and en low; after en rises every output bit must be 0 or 1 at
-// every check, through 64 quiet cycles and one flip.
+// Reset test. Registers start unknown with en low and the clock running, and after en rises every output bit
+// must be known at every check, through 64 quiet cycles and one flip.
 module sequencer_reset_tb;
     localparam realtime PERIOD = 8000.0;
 
