@@ -34,7 +34,7 @@ module solflip_model (
     // block figures
     real r_pair_direct [1:4];   // ka-p with kb-n closed (share when p is high)
     real r_pair_crossed [1:4];  // ka-n with kb-p closed (return when p is high)
-    real r_short, leak, f_clock, drop, cond_delay, q_reverse, i_idle, v_regulated, r_regulator;
+    real r_short, leak, f_clock, drop, offset, cond_delay, q_reverse, i_idle, v_regulated, r_regulator;
 
     // run settings
     real v_open_circuit;        // open-circuit amplitude of the drive
@@ -52,7 +52,7 @@ module solflip_model (
     int  conductions_p, conductions_n;
 
     // parameter file
-    localparam int PARAMETERS = 17;
+    localparam int PARAMETERS = 18;
     string names [PARAMETERS];
     real   values [PARAMETERS];
     bit    seen [PARAMETERS];
@@ -75,7 +75,7 @@ module solflip_model (
 
         names = '{"r_share1_ohm", "r_return1_ohm", "r_share2_ohm", "r_return2_ohm", "r_share3_ohm",
                   "r_return3_ohm", "r_share4_ohm", "r_return4_ohm", "r_short_ohm", "leak_na", "f_khz",
-                  "drop_mv", "cond_delay_us", "q_rev_nc", "i_idle_na", "vreg_v", "r_reg_ohm"};
+                  "drop_mv", "offset_mv", "cond_delay_us", "q_rev_nc", "i_idle_na", "vreg_v", "r_reg_ohm"};
         foreach (seen[k])
             seen[k] = 0;
         fd = $fopen(path, "r");
@@ -114,6 +114,7 @@ module solflip_model (
         leak = figure("leak_na") * 1e-9;
         f_clock = figure("f_khz") * 1e3;
         drop = figure("drop_mv") * 1e-3;
+        offset = figure("offset_mv") * 1e-3;
         cond_delay = figure("cond_delay_us") * 1e-6;
         q_reverse = figure("q_rev_nc") * 1e-9;
         i_idle = figure("i_idle_na") * 1e-9;
@@ -248,32 +249,36 @@ module solflip_model (
                 conducting_p = 0;
                 conducting_n = 0;
             end else begin
-                // bridge: the conducting diode clamps |v_peh| at vrec + drop and passes the excess to vrec
+                // bridge: a diode turns on once |v_peh| passes vrec by its offset and stays on while the
+                // motional current flows its way, holding |v_peh| at most drop above vrec and passing the
+                // excess charge to vrec
                 v_free = v_peh + i_motional * dt / C_PEH;
-                if (!hold && v_free > vrec + drop) begin
+                if (conducting_p && (hold || i_motional <= 0.0)) begin
+                    conducting_p = 0;
+                    end_p = t;
+                    e_reversed += vrec * q_reverse;
+                end
+                if (conducting_n && (hold || i_motional >= 0.0)) begin
+                    conducting_n = 0;
+                    end_n = t;
+                    e_reversed += vrec * q_reverse;
+                end
+                if (!hold && !conducting_p && !conducting_n && v_free > vrec + offset) begin
+                    conducting_p = 1;
+                    conductions_p++;
+                end
+                if (!hold && !conducting_p && !conducting_n && v_free < -(vrec + offset)) begin
+                    conducting_n = 1;
+                    conductions_n++;
+                end
+                v_peh = v_free;
+                if (conducting_p && v_free > vrec + drop) begin
                     q_diode = (v_free - vrec - drop) * C_PEH;
                     v_peh = vrec + drop;
-                    if (!conducting_p)
-                        conductions_p++;
-                    conducting_p = 1;
-                end else if (!hold && v_free < -(vrec + drop)) begin
+                end
+                if (conducting_n && v_free < -(vrec + drop)) begin
                     q_diode = (-(vrec + drop) - v_free) * C_PEH;
                     v_peh = -(vrec + drop);
-                    if (!conducting_n)
-                        conductions_n++;
-                    conducting_n = 1;
-                end else begin
-                    v_peh = v_free;
-                    if (conducting_p) begin
-                        end_p = t;
-                        e_reversed += vrec * q_reverse;
-                    end
-                    if (conducting_n) begin
-                        end_n = t;
-                        e_reversed += vrec * q_reverse;
-                    end
-                    conducting_p = 0;
-                    conducting_n = 0;
                 end
                 e_forward += vrec * q_diode;
             end
