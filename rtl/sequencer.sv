@@ -23,19 +23,24 @@ module sequencer (
     localparam logic [3:0] SHORT_PHASE = 4'd4;
     localparam logic [3:0] LAST_PHASE = 4'd8;
 
-    // cond and rise synchronizers
-    logic [1:0] sync_p, sync_n, sync_rise_p, sync_rise_n;
+    // cond, rise and mode synchronizers
+    // mode comes from the system with no relation to clk, and sets both the first phase and sshc at the
+    // trigger, so it is synchronized too: taken raw, the two could disagree and run the shares without
+    // the returns.
+    logic [1:0] sync_p, sync_n, sync_rise_p, sync_rise_n, sync_mode;
     always_ff @(posedge clk or negedge en)
         if (!en) begin
             sync_p      <= '0;
             sync_n      <= '0;
             sync_rise_p <= '0;
             sync_rise_n <= '0;
+            sync_mode   <= '0;
         end else begin
             sync_p      <= {sync_p[0], cond_p};
             sync_n      <= {sync_n[0], cond_n};
             sync_rise_p <= {sync_rise_p[0], rise_p};
             sync_rise_n <= {sync_rise_n[0], rise_n};
+            sync_mode   <= {sync_mode[0], mode};
         end
 
     logic conducting_p, conducting_n;
@@ -101,10 +106,10 @@ module sequencer (
             p_was_high <= 1'b0;
             sshc       <= 1'b0;
         end else if (trigger) begin
-            phase      <= mode ? 4'd0 : SHORT_PHASE;
+            phase      <= sync_mode[1] ? 4'd0 : SHORT_PHASE;
             cycle      <= '0;
             p_was_high <= from_p;
-            sshc       <= mode;
+            sshc       <= sync_mode[1];
         end else if (busy) begin
             cycle <= cycle + 2'd1;
             if (cycle == 2'd3 && !done)

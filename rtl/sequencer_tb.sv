@@ -384,13 +384,13 @@ module sequencer_tb #(
         conduct(P, 10, trigger);
         check.check_flip("4 mode, SSHC taken at the next trigger", P, SSHC, trigger);
 
-        // 4: mode changed in the quiet wait, the last time one half cycle before the trigger edge
+        // 4: mode changed in the quiet wait, the last time just ahead of its two synchronizer stages
         conduct(N, 10, trigger);
         wait_cycles(10);
         mode = 0;
         check.check_flip("4 mode, Switch-only set in the quiet wait", N, SHORT, trigger);
         conduct(P, 10, trigger);
-        wait_cycles(check.LATENCY - 1);
+        wait_cycles(check.LATENCY - 3);
         mode = 1;
         check.check_flip("4 mode, SSHC set just before the trigger", P, SSHC, trigger);
 
