@@ -6,7 +6,7 @@ CONFIG := signoff/solflip.toml
 # tools/setup.sh makes the Python environment, and the benches' post scripts find it first
 export PATH := $(CURDIR)/build/venv/bin:$(PATH)
 
-.PHONY: all rtl synth layout layout-png window flow test signoff tables crossings sweeps plots clean
+.PHONY: all rtl synth layout layout-png window flow test signoff tables crossings sweeps plots datasheet clean
 
 all: rtl synth layout
 
@@ -66,10 +66,13 @@ sweeps: all
 	python3 tools/sweeps.py $(MODEL_RUN)/model.params doc \
 		--source "signoff sim $(CONFIG) model --corner typical (block runs with the extracted active diode)"
 
-# datasheet plots from the last whole sign-off run
+# datasheet plots and results table from the last whole sign-off run; RUN names that run in the datasheet
 plots:
 	python3 tools/plots.py flip build/signoff/solflip/spec/window/typical doc/flip_waveform.png
 	python3 tools/plots.py quiescent build/signoff/solflip doc/quiescent_corners.png
+
+datasheet: plots
+	python3 tools/results.py doc/datasheet.md --run "$(RUN)"
 
 # generated sizing tables, committed
 tables:

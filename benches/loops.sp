@@ -113,7 +113,7 @@ rwa_return4 lev ka_return4 5
 rwb_return4 0 kb_return4 5
 it_return4 n_return4 p_return4 pwl 0 0 0.2m 0 0.3m {itest}
 
-* short, s0 alone, passing the level that is left after four shares (at most vdd/3)
+* short, s0 alone, up to the level that is left after four shares (about vdd/4)
 xshort p_short n_short ka_short_1 kb_short_1 ka_short_2 kb_short_2 ka_short_3 kb_short_3 ka_short_4 kb_short_4
 + en 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vrec 0 tgbank
 ra_short_1 ka_short_1 0 1g
@@ -202,7 +202,7 @@ if rmax_return4 > r_loop_ohm
 end
 
 let r_short = (v(lev) - v(p_wire)) / 100u
-meas tran r_short_ohm max r_short from=0.5m to=1.833m
+meas tran r_short_ohm max r_short from=0.5m to=1.5m
 
 * leakage, averaged over the 5 ms between flips
 let leak_max_na = 0

@@ -248,3 +248,47 @@ those figures. The findings and what covers them now:
      - The trapezoidal rule is damped (xmu = 0.4) with 0.1 us steps, and a runt is now any phase under a
        quarter of the median, rising or falling
      - clock_runts in the window and start benches; pytest case of the pulse
+
+Findings on the model, the sequencer bench and the flow
+-------------------------------------------------------
+
+The model, the sequencer's own bench and the flow were read against the plan, and each case below was
+shown by a run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - #
+     - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 26
+     - mode reached the trigger without a synchronizer
+     - A change of mode at the trigger edge can load phase 0 with sshc low, which runs four shares and the
+       short and stops without the returns
+     - high
+     - mode passes two flip-flops, so a change takes effect two cycles later
+     - sequencer_bench (mode cases); doc/notes/sequencer.rst
+   * - 27
+     - flip_eff_net_pct is not the switch network alone
+     - With nearly ideal blocks the model reads 65.4 %, not 66.7 %: motional charge that arrives during the
+       shares goes on to the capacitors, and the figure takes all of it off V_after
+     - low
+     - Kept as a printed figure, described as a bookkeeping figure; the agreement row compares
+       flip_eff_pct, which needs no correction
+     - model_agreement; test of the ideal steady state
+   * - 28
+     - The window's presets held no leakage (finding 7)
+     - An ideal steady state hides the flying capacitors' droop between flips
+     - medium
+     - The window is preset from the model's steady state at its corner, with the loops run's leakage
+     - flip_efficiency, model_agreement at every corner
+   * - 29
+     - No Liberty exists at the IP's 1.2 V
+     - The flow's slow corner is ss at 1.28 V and −40 C, so setup at 1.2 V and 0 C is not timed
+     - low
+     - None in the flow. The worst setup slack is 2238 ns of a 5000 ns period at the fastest clock, far more
+       than the cells can slow down by from 1.28 V to 1.2 V
+     - sequencer_setup_slack

@@ -62,7 +62,8 @@ corner through the header and netlist that signoff hands the bench, the active d
      - Figure
    * - r_share1_ohm … r_return4_ohm, r_short_ohm
      - loops (benches/loops.sp)
-     - worst loop resistance of each pair over 0 to vdd, and of s0 over 0 to vdd/3
+     - worst loop resistance of each pair over 0 to vdd, and of s0 over 0 to vdd/4, the most that is
+       left on C_peh after four shares
    * - leak_na
      - loops
      - worst off-leakage of any capacitor terminal over 5 ms
@@ -86,15 +87,18 @@ Runs
 ----
 
 The harness starts from rest with the flying capacitors empty and en released after 20 us. The flips are
-steady once the means of V_before, V_after and the four capacitor voltages over the last eight flips are
-within 50 uV of the eight before. Single flips scatter by a few tenths of a millivolt, because the trigger
-falls on the clock grid, which slides against the drive. A run that does not settle in 250 drive
-periods, or 400 flips, stops with ``$fatal``. The flip figures are then means over the p-side flips of
-four whole periods, and power is measured over the same periods:
+steady once the means of V_before, V_after and the four capacitor voltages over the last sixteen flips
+are within 200 uV of the sixteen before. Single flips scatter by up to a millivolt, because the trigger
+falls on the clock grid, which slides against the drive; at slow_cold the pattern repeats every 20 flips.
+A run that does not settle in 250 drive periods, or 400 flips, stops with ``$fatal``. The flip figures
+are then means over the p-side flips of four whole periods, and power is measured over the same periods:
 
 - p_net_uw is the diodes' forward energy into vrec, less their reverse charge and the IP's idle current,
   over the time.
 - p_ratio (model bench) is p_net_uw in SSHC over Switch-only, both with vrec held at 1.5 V.
+- q_cl_2ms_nc is the net charge into C_L over the 2 ms after the next p-side zero crossing, as the window
+  counts it: the diodes' forward less reverse charge, less the idle current and a load of vrec/R_L
+  (+rl) over those 2 ms.
 - The window bench asks for the state 0.5 ms ahead of the zero crossing that ends the next p-side
   conduction, which it writes as the transistor window's presets.
 
@@ -108,8 +112,13 @@ and must be within 2 points at every corner. The figures are in the README.
 With nearly ideal blocks (1 Ohm loops, no leakage, drop or offset), the capacitors settle at 2/3, 1/2,
 1/3 and 1/6 of V_before (a test checks this), and flip_eff_net_pct reads 65.4 %, not 66.7 %. The motional
 charge that arrives during the share phases is shared with the capacitors, so taking all of it off
-V_after overstates the correction. flip_eff_net_pct is therefore a bookkeeping figure, and the switch
-network's own loss at typical is the 0.4 point between the model's ideal and the transistors' figure.
+V_after overstates the correction, and flip_eff_net_pct is a bookkeeping figure rather than the switch
+network's own efficiency.
+
+The model's net charge within 2 ms reads about 4.5 nC below the transistors' at slow_cold with
+R_L = 100 kOhm (−12.0 against −7.5 nC), although the flip efficiencies agree within half a point. The
+cause was not isolated; the clamp model of the diode is the likeliest. The model is used there to rank
+and bound design changes (doc/notes/charge_loaded.rst), not in place of the window.
 
 Limits
 ------

@@ -8,9 +8,10 @@ module model_tb;
 
     localparam real PERIOD_S = 10e-3;
     localparam int FLIPS_STORED = 1024;
-    // The trigger falls on the clock grid, which slides against the drive, so single flips scatter by a
-    // few tenths of a mV. Steady state is judged on means over SPAN flips against the SPAN before.
-    localparam int SPAN = 8;
+    // The trigger falls on the clock grid, which slides against the drive, so flips scatter by up to a mV
+    // in a pattern that repeats over tens of flips (20 at slow_cold). Steady state is judged on means over
+    // SPAN flips against the SPAN before.
+    localparam int SPAN = 16;
 
     logic        clk, en, mode, hold, cond_p, cond_n, rise_p, rise_n;
     logic [16:0] s;
@@ -35,7 +36,7 @@ module model_tb;
         if (!$value$plusargs("measure_periods=%d", measure_periods))
             measure_periods = 4;
         if (!$value$plusargs("tolerance_uv=%f", tolerance))
-            tolerance = 50.0;
+            tolerance = 200.0;
         tolerance *= 1e-6;
         presets = $value$plusargs("preset_lead_us=%f", lead);
         lead *= 1e-6;
@@ -181,10 +182,27 @@ module model_tb;
             $display("vrec_v = %.6f", model.vrec);
             $display("vrec_drift_mv = %.4f", (model.vrec - vrec0) * 1e3);
         end
+        charge_after_crossing();
         if (presets)
             write_presets();
         $finish;
     end
+
+    // Net charge into C_L over the 2 ms after the zero crossing that ends the next p-side conduction, as the
+    // window counts it: the diodes' forward less reverse charge, less the IP's idle current and the load
+    // at the present vrec (+rl, open when not given).
+    localparam real CHARGE_SPAN_S = 2e-3;
+
+    task automatic charge_after_crossing();
+        real crossing, q0, drawn;
+        @(negedge model.conducting_p);
+        crossing = model.t;
+        q0 = model.q_forward - model.q_reversed;
+        wait (model.t >= crossing + CHARGE_SPAN_S);
+        drawn = (model.i_idle + (model.r_load > 0.0 ? model.vrec / model.r_load : 0.0)) * CHARGE_SPAN_S;
+        $display("q_diodes_2ms_nc = %.4f", (model.q_forward - model.q_reversed - q0) * 1e9);
+        $display("q_cl_2ms_nc = %.4f", (model.q_forward - model.q_reversed - q0 - drawn) * 1e9);
+    endtask
 
     // State one lead time before the zero crossing that ends the next p-side conduction. The steady
     // state repeats every drive period, so that crossing's time is taken one period ahead of the last.

@@ -48,7 +48,7 @@ module solflip_model (
     real v_fly [1:4];
 
     // accumulators that the harnesses read
-    real q_motional, e_forward, e_reversed, e_idle, e_load, e_shunt;
+    real q_motional, q_forward, q_reversed, e_forward, e_reversed, e_idle, e_load, e_shunt;
     int  conductions_p, conductions_n;
 
     // parameter file
@@ -173,6 +173,8 @@ module solflip_model (
         foreach (v_fly[k])
             v_fly[k] = 0.0;
         q_motional = 0.0;
+        q_forward = 0.0;
+        q_reversed = 0.0;
         e_forward = 0.0;
         e_reversed = 0.0;
         e_idle = 0.0;
@@ -263,11 +265,13 @@ module solflip_model (
                 if (conducting_p && (held || i_motional <= 0.0)) begin
                     conducting_p = 0;
                     end_p = t;
+                    q_reversed += q_reverse;
                     e_reversed += vrec * q_reverse;
                 end
                 if (conducting_n && (held || i_motional >= 0.0)) begin
                     conducting_n = 0;
                     end_n = t;
+                    q_reversed += q_reverse;
                     e_reversed += vrec * q_reverse;
                 end
                 if (!held && !conducting_p && !conducting_n && v_free > vrec + offset) begin
@@ -287,6 +291,7 @@ module solflip_model (
                     q_diode = (-(vrec + drop) - v_free) * C_PEH;
                     v_peh = -(vrec + drop);
                 end
+                q_forward += q_diode;
                 e_forward += vrec * q_diode;
             end
 

@@ -39,26 +39,35 @@ def balance(curve, load, ceiling):
     return None
 
 
-def floating(executable, params, folder, mode, load, start):
-    """Two runs with vrec floating: the first from the held sweep's balance, the second from where the
-    first's drift points, taking C_L R_L as the time constant."""
+def floating(executable, params, folder, mode, load, start, ceiling):
+    """Up to three runs with vrec floating: the first from the held sweep's balance, the second from where
+    the first's drift points with C_L R_L as the time constant, the third where the two drifts' secant
+    crosses zero, kept below the shunt's level. The run with the least drift is returned."""
     settings = {"mode": mode, "measure_periods": FLOATING_PERIODS}
     if load:
         settings["rl"] = f"{load:g}"
-    figures = {}
-    for attempt in (1, 2):
+    tried = []
+    for attempt in (1, 2, 3):
         log = folder / f"floating_{mode}_{int(load)}_{attempt}.log"
         try:
             figures = model.run_model(executable, params, log, vrec0=f"{start:.4f}", **settings)
         except model.ModelError as error:
             return {"error": str(error)}
-        if not load or abs(figures["vrec_drift_mv"]) < 1.0:
+        figures["attempts"] = attempt
+        drift = figures["vrec_drift_mv"] * 1e-3
+        tried.append((start, drift, figures))
+        if not load or abs(drift) < 1e-3:
             break
-        span = figures["measured_ms"] * 1e-3
-        settled = 1 - math.exp(-span / (C_L * load))
-        start = figures["vrec_v"] - figures["vrec_drift_mv"] * 1e-3 + figures["vrec_drift_mv"] * 1e-3 / settled
-        figures["attempts"] = attempt + 1
-    return figures
+        if attempt == 1:
+            span = figures["measured_ms"] * 1e-3
+            start = figures["vrec_v"] - drift + drift / (1 - math.exp(-span / (C_L * load)))
+        else:
+            (first, first_drift, _), (second, second_drift, _) = tried[-2:]
+            if second_drift == first_drift:
+                break
+            start = second - second_drift * (second - first) / (second_drift - first_drift)
+        start = min(start, ceiling)
+    return min(tried, key=lambda run: abs(run[1]))[2]
 
 
 def cell(figures, name, digits=2):
@@ -78,8 +87,8 @@ def table(held_runs, floating_runs, source):
     lines += ["", "## Against 1/R_L, vrec floating on C_L with the shunt regulator", "",
               f"A run starts at the vrec where the held sweep balances the load, and runs to steady flips and then "
               f"{FLOATING_PERIODS} periods, over which power and drift are taken. Where vrec drifts by 1 mV or more, "
-              "a second run starts from where the drift points with C_L R_L as the time constant, and its figures "
-              "are the ones given.", "",
+              "a second run starts from where the drift points with C_L R_L as the time constant, and a third "
+              "where the two runs' drifts extrapolate to zero. The run with the least drift is given.", "",
               "| R_L | 1/R_L (uS) | mode | vrec (V) | into R_L (uW) | into shunt (uW) | net into C_L node (uW) | "
               "vrec drift (mV) |", "|---|---|---|---|---|---|---|---|"]
     for load in LOADS_OHM:
@@ -149,7 +158,7 @@ def main():
             jobs[mode] = {}
             for load in LOADS_OHM:
                 start = balance(held_runs[mode], load, ceiling)
-                jobs[mode][load] = pool.submit(floating, executable, options.params, options.runs, code, load, start) \
+                jobs[mode][load] = pool.submit(floating, executable, options.params, options.runs, code, load, start, ceiling) \
                     if start else None
         floating_runs = {mode: {load: job.result() if job else {"error": "no balance between 1.2 and 1.8 V"}
                                 for load, job in runs.items()} for mode, runs in jobs.items()}
