@@ -2,7 +2,6 @@
 """Window bench: block runs and the model at the corner, then the whole IP in transistors through one flip,
 preset from the model's steady state."""
 import os
-import re
 import sys
 from pathlib import Path
 
@@ -24,13 +23,14 @@ def main():
     header, netlist, folder = model.corner_environment()
     vdd = float(os.environ["SIGNOFF_VDD"])
 
-    # block runs and the model
-    blocks = model.block_runs(folder / "blocks", header, netlist)
+    # block runs and the model, for the flip alone with vrec held
+    blocks = model.block_runs(folder / "blocks", header, netlist, supply=False)
     values = model.parameters(blocks)
     params = folder / "model.params"
-    model.write_parameters(params, values, "block runs at this corner, written by benches/window.py")
+    model.write_parameters(params, values, "block runs at this corner for the flip alone, written by benches/window.py")
     executable = model.compile_model(folder / "model")
-    steady = model.run_model(executable, params, folder / "model.log", vrec=vdd, mode=1, preset_lead_us=LEAD_US)
+    steady = model.run_model(executable, params, folder / "model.log", vrec=vdd, mode=1, preset_lead_us=LEAD_US,
+                             flips_only=1)
 
     # transistors from the model's state, at the load that the row sets
     load = {"rl": os.environ["SIGNOFF_RL"]} if "SIGNOFF_RL" in os.environ else {}

@@ -51,7 +51,9 @@ Parameters
 ----------
 
 The model reads one parameter file, ``name value`` per line, and stops with ``$fatal`` on a missing,
-repeated, unknown or garbled entry. ``solflip/model.py`` writes it from block runs that it makes at the
+repeated, unknown or garbled entry. A run for the flip alone (``+flips_only``, vrec held) may leave out
+the last three, which feed only the power balance, and prints no power; the window bench runs the model
+that way and skips the idle and regulator runs. ``solflip/model.py`` writes it from block runs that it makes at the
 corner through the header and netlist that signoff hands the bench, the active diode extracted:
 
 .. list-table::

@@ -168,7 +168,7 @@ module model_tb;
             next_flip_after_p();
         @(negedge hold);
         report_flips(first, flips - 1);
-        begin
+        if (!model.flips_only) begin
             real span;
             span = model.t - t0;
             $display("periods = %0d", measure_periods);
@@ -182,7 +182,8 @@ module model_tb;
             $display("vrec_v = %.6f", model.vrec);
             $display("vrec_drift_mv = %.4f", (model.vrec - vrec0) * 1e3);
         end
-        charge_after_crossing();
+        if (!model.flips_only)
+            charge_after_crossing();
         if (presets)
             write_presets();
         $finish;

@@ -41,6 +41,7 @@ module solflip_model (
     real v_held;                // vrec held here when given, else vrec floats on C_L and R_L
     real r_load;
     bit  vrec_held;
+    bit  flips_only;
 
     // state
     real t, amplitude, omega;
@@ -49,10 +50,12 @@ module solflip_model (
 
     // accumulators that the harnesses read
     real q_motional, q_forward, q_reversed, e_forward, e_reversed, e_idle, e_load, e_shunt;
-    int  conductions_p, conductions_n;
 
     // parameter file
+    // The last three feed only the power balance, so a run for the flip alone (+flips_only) may leave them
+    // out; they then count as zero.
     localparam int PARAMETERS = 18;
+    localparam int FLIP_PARAMETERS = 15;
     string names [PARAMETERS];
     real   values [PARAMETERS];
     bit    seen [PARAMETERS];
@@ -76,8 +79,10 @@ module solflip_model (
         names = '{"r_share1_ohm", "r_return1_ohm", "r_share2_ohm", "r_return2_ohm", "r_share3_ohm",
                   "r_return3_ohm", "r_share4_ohm", "r_return4_ohm", "r_short_ohm", "leak_na", "f_khz",
                   "drop_mv", "offset_mv", "cond_delay_us", "q_rev_nc", "i_idle_na", "vreg_v", "r_reg_ohm"};
-        foreach (seen[k])
+        foreach (seen[k]) begin
             seen[k] = 0;
+            values[k] = 0.0;
+        end
         fd = $fopen(path, "r");
         if (fd == 0)
             $fatal(1, "solflip_model: cannot open parameter file %s", path);
@@ -104,7 +109,7 @@ module solflip_model (
         end
         $fclose(fd);
         foreach (seen[k])
-            if (!seen[k])
+            if (!seen[k] && !(flips_only && k >= FLIP_PARAMETERS))
                 $fatal(1, "solflip_model: %s missing from %s", names[k], path);
 
         r_pair_direct[1] = figure("r_share1_ohm");
@@ -125,7 +130,7 @@ module solflip_model (
         i_idle = figure("i_idle_na") * 1e-9;
         v_regulated = figure("vreg_v");
         r_regulator = figure("r_reg_ohm");
-        if (f_clock <= 0.0 || r_short <= 0.0 || r_regulator <= 0.0)
+        if (f_clock <= 0.0 || r_short <= 0.0 || (r_regulator <= 0.0 && !flips_only))
             $fatal(1, "solflip_model: f_khz, r_short_ohm and r_reg_ohm must be above zero in %s", path);
         for (int k = 1; k <= 4; k++)
             if (r_pair_direct[k] <= 0.0 || r_pair_crossed[k] <= 0.0)
@@ -153,6 +158,7 @@ module solflip_model (
 
         if (!$value$plusargs("params=%s", path))
             $fatal(1, "solflip_model: no +params=FILE");
+        flips_only = $test$plusargs("flips_only");
         read_parameters(path);
         if (!$value$plusargs("v_oc=%f", v_open_circuit))
             v_open_circuit = 1.5;
@@ -161,6 +167,8 @@ module solflip_model (
             r_load = 0.0;
         if (!vrec_held && !$value$plusargs("vrec0=%f", vrec))
             $fatal(1, "solflip_model: give +vrec=V to hold vrec, or +vrec0=V to let it float from V");
+        if (flips_only && !vrec_held)
+            $fatal(1, "solflip_model: +flips_only needs vrec held (+vrec=V)");
 
         omega = 2.0 * PI * F_DRIVE;
         amplitude = drive_amplitude(v_open_circuit);
@@ -180,8 +188,6 @@ module solflip_model (
         e_idle = 0.0;
         e_load = 0.0;
         e_shunt = 0.0;
-        conductions_p = 0;
-        conductions_n = 0;
         clk = 1'b0;
         cond_p = 1'b0;
         cond_n = 1'b0;
@@ -276,11 +282,9 @@ module solflip_model (
                 end
                 if (!held && !conducting_p && !conducting_n && v_free > vrec + offset) begin
                     conducting_p = 1;
-                    conductions_p++;
                 end
                 if (!held && !conducting_p && !conducting_n && v_free < -(vrec + offset)) begin
                     conducting_n = 1;
-                    conductions_n++;
                 end
                 v_peh = v_free;
                 if (conducting_p && v_free > vrec + drop) begin

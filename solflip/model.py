@@ -11,17 +11,23 @@ ROOT = Path(__file__).resolve().parent.parent
 MODEL_SOURCES = ["model/model_tb.sv", "model/solflip_model.sv", "rtl/sequencer.sv"]
 
 # Decks whose figures feed the model, with control parameters that shorten a run to what the model takes.
-# The idle current is averaged over four clock cycles after 30 us, where the full bench takes 100 us.
+# The idle current is averaged over four clock cycles after 30 us, where the full bench takes 100 us. The
+# longest run comes first, because a few run at a time.
 BLOCK_RUNS = {
+    "idle": ("benches/quiescent.sp", {"avg_from": "30u", "avg_to": "70u"}),
     "loops": ("benches/loops.sp", {}),
     "clock": ("benches/ro.sp", {"ro_stop": "1.5m"}),
     "diode": ("benches/ad_falling.sp", {}),
     "offset": ("benches/offset.sp", {}),
     "regulator": ("benches/regulator.sp", {}),
-    "idle": ("benches/quiescent.sp", {"avg_from": "30u", "avg_to": "70u"}),
 }
+# The power balance's blocks, which a run for the flip alone leaves out
+SUPPLY_BLOCKS = ("idle", "regulator")
 
 REGULATOR_SPAN_A = 60e-6
+# ngspice lowercases the strings of a .model line, such as d_cosim's path to the sequencer, so the project
+# root is reached through a link of this name in the run folder rather than by its own path.
+ROOT_LINK = "root"
 # The kit's standard cells in its own SPICE, for the decks' buffers and the sequencer's kit-cell netlist
 KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 FIGURE_LINE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)")
@@ -69,7 +75,7 @@ def inlined(path, local):
             else:
                 lines += inlined((path.parent / name).resolve(), local)
             continue
-        lines.append(line.replace("$ROOT", str(ROOT)))
+        lines.append(line.replace("$ROOT", ROOT_LINK))
     return lines
 
 
@@ -89,6 +95,8 @@ def deck_text(deck, header, netlist, overrides, local=None, params=None):
 def run_deck(name, deck, folder, header, netlist, overrides=None, local=None, params=None):
     """One ngspice run in its own folder; returns its printed figures, or raises on any error."""
     folder.mkdir(parents=True, exist_ok=True)
+    if not (folder / ROOT_LINK).exists():
+        (folder / ROOT_LINK).symlink_to(ROOT)
     (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
     (folder / f"{name}.sp").write_text(deck_text(deck, header, netlist, overrides or {}, local, params))
     result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
@@ -99,11 +107,13 @@ def run_deck(name, deck, folder, header, netlist, overrides=None, local=None, pa
     return read_figures(result.stdout, name)
 
 
-def block_runs(folder, header, netlist, jobs=3):
-    """Every block run of BLOCK_RUNS at the corner of the header, a few at a time."""
+def block_runs(folder, header, netlist, supply=True, jobs=3):
+    """The block runs of BLOCK_RUNS at the corner of the header, a few at a time, without the supply's
+    when supply is false."""
+    chosen = {name: run for name, run in BLOCK_RUNS.items() if supply or name not in SUPPLY_BLOCKS}
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         runs = {name: pool.submit(run_deck, name, deck, folder / name, header, netlist, overrides)
-                for name, (deck, overrides) in BLOCK_RUNS.items()}
+                for name, (deck, overrides) in chosen.items()}
         return {name: run.result() for name, run in runs.items()}
 
 
@@ -121,10 +131,11 @@ def parameters(blocks):
         raise ModelError(f"diode: cond falls {lead:g} us ahead of the current's zero, which the model cannot take")
     values["drop_mv"], values["cond_delay_us"], values["q_rev_nc"] = drop, -lead, q_rev
     values["offset_mv"], = require(blocks["offset"], ["offset_mv"], "offset")
-    values["i_idle_na"], = require(blocks["idle"], ["i_na"], "idle")
-    zero, full = require(blocks["regulator"], ["vrec_zero_v", "vrec_full_v"], "regulator")
-    values["vreg_v"] = zero
-    values["r_reg_ohm"] = (full - zero) / REGULATOR_SPAN_A
+    if all(name in blocks for name in SUPPLY_BLOCKS):
+        values["i_idle_na"], = require(blocks["idle"], ["i_na"], "idle")
+        zero, full = require(blocks["regulator"], ["vrec_zero_v", "vrec_full_v"], "regulator")
+        values["vreg_v"] = zero
+        values["r_reg_ohm"] = (full - zero) / REGULATOR_SPAN_A
     return values
 
 
@@ -151,7 +162,7 @@ def run_model(executable, params, log, **settings):
     if result.returncode != 0 or "FATAL" in result.stdout + result.stderr:
         raise ModelError(f"model: run failed, see {log}")
     figures = read_figures(result.stdout, "model")
-    require(figures, ["flip_eff_pct", "p_net_uw"], "model")
+    require(figures, ["flip_eff_pct"] + ([] if "flips_only" in settings else ["p_net_uw"]), "model")
     return figures
 
 

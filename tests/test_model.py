@@ -80,6 +80,15 @@ def test_bad_parameter_file_stops_the_model(harness, case):
     assert "p_net_uw" not in result.stdout
 
 
+def test_flip_only_run_needs_no_power_figures(harness, tmp_path):
+    # The same file stops a full run, and a flip-only run prints no power it could not compute.
+    params = CASES / "model_flip_only.params"
+    assert run(harness, f"+params={params}", "+vrec=1.5").returncode != 0
+    figures = model.run_model(harness, params, tmp_path / "run.log", vrec=1.5, flips_only=1, measure_periods=1)
+    assert figures["flip_eff_pct"] > 60 and "p_net_uw" not in figures
+    assert run(harness, f"+params={params}", "+vrec0=1.5", "+flips_only").returncode != 0
+
+
 def test_model_without_parameter_file_stops(harness):
     result = run(harness, "+vrec=1.5")
     assert result.returncode != 0 and "no +params" in result.stdout + result.stderr
@@ -130,6 +139,13 @@ def test_parameters_keep_each_loop_and_polarity_apart():
 def test_parameters_refuse_a_cond_that_falls_ahead_of_the_zero():
     with pytest.raises(model.ModelError):
         model.parameters(block_figures(diode={"cond_lead_us": 12.0}))
+
+
+def test_parameters_without_the_supply_runs_leave_the_power_figures_out():
+    figures = block_figures()
+    del figures["idle"], figures["regulator"]
+    values = model.parameters(figures)
+    assert "i_idle_na" not in values and "r_reg_ohm" not in values and values["f_khz"] == 123.4
 
 
 def test_parameters_refuse_a_missing_block_figure():

@@ -49,3 +49,11 @@ at typical against 28.6 Ohm, because the precharge device still lifts the gate t
 switch's body follows its lower terminal. Shares still settle in a few microseconds, so the power ratio
 hardly moved. The fault was replaced by a plain switch whose PMOS takes the NMOS drive, which the loops run
 reads as 1.2 mA of off-leakage and the model as flying capacitors drained between flips (p_ratio 0.95).
+
+The window made no flip in a fresh clone
+----------------------------------------
+
+The window's own deck named the sequencer for d_cosim by the project's absolute path. ngspice lowercases
+the strings of a .model line, and the clone's temporary folder had capitals, so Icarus could not open
+the sequencer, no flip came and every window row failed; in the working copy, whose path is lowercase,
+all was well. The deck now reaches the project through a link named ``root`` in its run folder.

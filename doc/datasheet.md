@@ -64,8 +64,9 @@ shunt regulator (right). The table behind both, failed runs included, is in doc/
 
 With vrec held at 1.5 V, SSHC delivers about twice the power of Switch-only. The ratio grows with V_rec,
 because Switch-only must charge C_peh through the whole of 2 V_rec from a shorted start while the open-circuit
-swing stays 3 V peak to peak. Against the load, SSHC keeps vrec at the shunt's 1.5 V down to 100 kOhm, and
-Switch-only lets it fall below 1.5 V from about 150 kOhm.
+swing stays 3 V peak to peak. Against the load, SSHC keeps vrec at the shunt's 1.5 V down to 100 kOhm, with
+25.6 uW into the vrec node throughout. Switch-only cannot hold 1.5 V below about 200 kOhm, and vrec falls
+to 1.46 V at 150 kOhm and 1.34 V at 100 kOhm, where it delivers more only because the lower vrec suits it.
 
 ![Quiescent power over corners](quiescent_corners.png)
 
