@@ -41,15 +41,14 @@ def limit(row):
     return f"≥ {row['min']:g}{unit}" if "min" in row else f"≤ {row['max']:g}{unit}"
 
 
-def values(folders):
+def values(folder):
     table = {}
-    for folder in folders:
-        with open(folder / "spec" / "values.csv", newline="") as handle:
-            for entry in csv.DictReader(handle):
-                corner = next((name for name in CORNERS if entry["where"].startswith(name)), None)
-                if corner is None:
-                    raise SystemExit(f"results: no corner in '{entry['where']}' of {folder}")
-                table.setdefault(entry["row"], {}).setdefault(corner, []).append(float(entry["value"]))
+    with open(folder / "spec" / "values.csv", newline="") as handle:
+        for entry in csv.DictReader(handle):
+            corner = next((name for name in CORNERS if entry["where"].startswith(name)), None)
+            if corner is None:
+                raise SystemExit(f"results: no corner in '{entry['where']}' of {folder}")
+            table.setdefault(entry["row"], {}).setdefault(corner, []).append(float(entry["value"]))
     return table
 
 
@@ -60,19 +59,22 @@ def cell(numbers):
     return f"{low:.4g}" if low == high else f"{low:.4g} to {high:.4g}"
 
 
-def table(configuration, ad_configuration, folders, run):
-    measured = values(folders)
+def table(runs, run):
+    """runs: (configuration, its sign-off output folder, what its benches simulate when SOURCES has no entry,
+    and a label after each row's name)."""
     lines = [BEGIN, "", f"Figures of {run}. A range is the least and greatest over mismatch samples or loads.", "",
              "| Row | Limit | typical | slow_cold | fast_hot | Simulated | Status |", "|---|---|---|---|---|---|---|"]
-    for row in rows(configuration) + rows(ad_configuration):
-        bench = row["figure"].split(".")[0]
-        figures = measured.get(row["name"], {})
-        met = all(low_ok(row, number) for numbers in figures.values() for number in numbers)
-        status = "stretch, " if row.get("stretch") else ""
-        status += ("met" if met else "missed") if figures else "no value"
-        source = "transistors, ext. ad" if row in rows(ad_configuration) else SOURCES.get(bench, "transistors, schematic")
-        lines.append(f"| {row['name']} | {limit(row)} | " + " | ".join(cell(figures.get(corner, [])) for corner in CORNERS)
-                     + f" | {source} | {status} |")
+    for configuration, folder, default, label in runs:
+        measured = values(folder)
+        for row in rows(configuration):
+            bench = row["figure"].split(".")[0]
+            figures = measured.get(row["name"], {})
+            met = all(low_ok(row, number) for numbers in figures.values() for number in numbers)
+            status = "stretch, " if row.get("stretch") else ""
+            status += ("met" if met else "missed") if figures else "no value"
+            lines.append(f"| {row['name']}{label} | {limit(row)} | "
+                         + " | ".join(cell(figures.get(corner, [])) for corner in CORNERS)
+                         + f" | {SOURCES.get(bench, default)} | {status} |")
     return "\n".join(lines + ["", END])
 
 
@@ -84,13 +86,16 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("datasheet", type=Path)
     parser.add_argument("--run", required=True, help="the run that made the figures, as the datasheet names it")
-    parser.add_argument("--folders", type=Path, nargs="+", default=[Path("build/signoff/solflip"), Path("build/signoff/ad")])
+    parser.add_argument("--output", type=Path, default=Path("build/signoff"),
+                        help="the folder that holds each configuration's sign-off output")
     options = parser.parse_args()
     text = options.datasheet.read_text()
     pattern = re.compile(re.escape(BEGIN) + ".*?" + re.escape(END), re.S)
     if not pattern.search(text):
         raise SystemExit(f"results: no results markers in {options.datasheet}")
-    block = table(Path("signoff/solflip.toml"), Path("signoff/ad.toml"), options.folders, options.run)
+    runs = [(Path("signoff/solflip.toml"), options.output / "solflip", "transistors, schematic", ""),
+            (Path("signoff/ad.toml"), options.output / "ad", "transistors, ext. ad", " (ad alone)")]
+    block = table(runs, options.run)
     options.datasheet.write_text(pattern.sub(lambda _: block, text))
 
 

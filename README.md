@@ -31,6 +31,15 @@ Every row of the specification is built and run in CI, with the active diode dra
 extraction. The figures, corner by corner, with what each one simulates and the run that made it, are in
 the datasheet, `doc/datasheet.md`, together with the pins, the main curves and the known issues.
 
+Run A is CI's run on commit 0aaf365 in a fresh clone with an empty HOME. Its 63 tests passed,
+`signoff run signoff/ad.toml` ended SIGNOFF PASS, and `signoff run signoff/solflip.toml` ended SIGNOFF
+OPEN with 42 of 43 rows met and its one failure on `signoff/pending`. The four planted faults were caught:
+the layout fault by LVS, the regulator's swapped inputs by regulation, the plain switch's swapped PMOS drive
+by the model's power ratio (0.95 against 1.25) and the short quiet count by the sequencer's bench. The
+run took 1853 s on 8 cores, against an aim of 30 minutes. The longest single runs were the start bench
+(636 s), the peak detector's bench (549 s) and the quiescent bench (486 s); each window run takes its
+block runs and the model (about 3 minutes) before the transistors.
+
 `signoff/pending` lists what is not met: charge_into_cl_slow_loaded, the net charge within 2 ms at
 slow_cold with R_L = 100 kOhm (−7.5 nC). A model study and three recorded attempts show it out of
 reach with four flying capacitors (doc/notes/charge_loaded.rst).
@@ -55,8 +64,8 @@ the extracted block). Only a last line of SIGNOFF PASS is signed off. CI (`.ci/r
 then every sign-off configuration, and prints `signoff/pending`.
 
 Outside CI, `make sweeps` runs the model bench at typical and sweeps power against V_rec and 1/R_L in
-both modes (doc/sweeps.md and its plots), `make plots` draws the datasheet's flip waveform and quiescent
-power from the last `make signoff`, `make flow` runs the flow alone, and `make crossings` runs the block
+both modes (doc/sweeps.md and its plots), `make datasheet RUN="..."` draws the datasheet's flip waveform and
+quiescent power and fills its results table from the last `make signoff`, `make flow` runs the flow alone, and `make crossings` runs the block
 benches at the corner crossings (doc/crossings.md).
 
 ## Layout of the repository
