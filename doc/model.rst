@@ -109,7 +109,8 @@ Agreement
 
 The window bench runs the block runs, the model at the corner's vrec, and then the whole IP in
 transistors from the model's state. model_error_pp is the distance between the two flip efficiencies,
-and must be within 2 points at every corner. The figures are in the README.
+and must be within 2 points at every corner. Run A reads 0.43, 0.47 and 0.46 points at typical,
+slow_cold and fast_hot (doc/datasheet.md).
 
 With nearly ideal blocks (1 Ohm loops, no leakage, drop or offset), the capacitors settle at 2/3, 1/2,
 1/3 and 1/6 of V_before (a test checks this), and flip_eff_net_pct reads 65.4 %, not 66.7 %. The motional
@@ -119,7 +120,8 @@ network's own efficiency.
 
 The model's net charge within 2 ms reads about 4.5 nC below the transistors' at slow_cold with
 R_L = 100 kOhm (−12.0 against −7.5 nC), although the flip efficiencies agree within half a point. The
-cause was not isolated; the clamp model of the diode is the likeliest. The model is used there to rank
+cause was not isolated. We suspect the diode's clamp, which turns on at one offset and holds one drop,
+but that was not checked. The model is used there to rank
 and bound design changes (doc/notes/charge_loaded.rst), not in place of the window.
 
 Limits

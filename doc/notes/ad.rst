@@ -52,7 +52,7 @@ fast_hot   -117.5 to -56.5        0.021 to 0.031
 =========  =====================  ===============
 
 The table is from the schematic, before the layout. With the extracted
-layout cond falls 4 to 6 us later (README, extracted against schematic).
+layout cond falls 4 to 6 us later (datasheet, extracted against schematic).
 
 In the window at fast_hot, q_rev_nc reads 0.14 nC (1.0 nC with the first-cut
 pass device). The net charge through each diode in the 2 ms after the

@@ -30,9 +30,9 @@ Attempts
 --------
 
 The model (doc/model.rst) prints the same net charge, q_cl_2ms_nc, from its steady state with vrec
-held at 1.2 V and the load counted at R_L = 100 kOhm. With the block runs of slow_cold it reads
-about 4.5 nC lower than the transistors (−12.0 against −7.5 nC), so it is used to rank design changes and to bound them, and the
-change that the model ranks first was run on transistors.
+held at 1.2 V and the load counted at R_L = 100 kOhm. With the block runs of slow_cold it reads about
+4.5 nC lower than the transistors (−12.0 against −7.5 nC), so it is used to rank design changes and to
+bound them, and the cheapest change that it ranks was run on transistors.
 
 =====  ======================================================  ==========  ================================
 #      Design change                                           q_cl_nc     Run
@@ -49,7 +49,8 @@ change that the model ranks first was run on transistors.
 
 Attempt 3 bounds what any block design can give: with four capacitors the net charge within 2 ms stays
 negative even with ideal switches and diodes, because the flip keeps at most about 67 % and conduction
-returns too late for the load's 24 nC. Neither the faster clock nor the shorter wait moves it by more
-than 2 nC, and both cost something: a 200 kHz clock draws more bias and sequencer power, and a shorter
-wait weakens the guard against a chattering cond (design review finding 5). The design keeps 16 cycles
-at 125 kHz, and the row stays listed with its figure until the eight-capacitor mode.
+returns too late for the load's 24 nC. On the model the faster clock and the shorter wait gain 1.8 and
+1.3 nC alone and 2.5 nC together, and on transistors the shorter wait gains 0.8 nC. Both cost
+something: a 200 kHz clock draws more bias and sequencer power, and a shorter wait weakens the guard
+against a chattering cond (design review finding 5). The design keeps 16 cycles at 125 kHz, and the row
+stays listed with its figure until the eight-capacitor mode.
