@@ -38,7 +38,7 @@ the layout fault by LVS, the regulator's swapped inputs by regulation, the plain
 by the model's power ratio (0.95 against 1.25) and the short quiet count by the sequencer's bench. The
 run took 1853 s on 8 cores, against an aim of 30 minutes. The longest single runs were the start bench
 (636 s), the peak detector's bench (549 s) and the quiescent bench (486 s); each window run takes its
-block runs and the model (about 3 minutes) before the transistors.
+block runs and the model (about a minute in Run A) before the transistors (7 to 9 minutes).
 
 `signoff/pending` lists what is not met: charge_into_cl_slow_loaded, the net charge within 2 ms at
 slow_cold with R_L = 100 kOhm (−7.5 nC). A model study and three recorded attempts show it out of

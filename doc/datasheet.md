@@ -119,9 +119,10 @@ the shunt regulator (right), from `make sweeps` on commit 0aaf365's model with t
 
 ![Power against V_rec](power_vrec.png) ![Power against 1/R_L](power_load.png)
 
-With vrec held at 1.5 V, SSHC delivers about twice the power of Switch-only. The ratio grows with V_rec,
-because Switch-only must charge C_peh through the whole of 2 V_rec from a shorted start while the open-circuit
-swing stays 3 V peak to peak. Against the load, SSHC keeps vrec at the shunt's 1.5 V down to 100 kOhm, with
+With vrec held at 1.5 V, SSHC delivers about twice the power of Switch-only. The ratio grows with V_rec.
+After a short, each half-period's motional charge must first bring C_peh from 0 V to V_rec, while after an
+SSHC flip it starts from about two thirds of V_rec on the right side, and what is left of the swing goes
+to C_L. Against the load, SSHC keeps vrec at the shunt's 1.5 V down to 100 kOhm, with
 25.6 uW into the vrec node throughout. Switch-only cannot hold 1.5 V below about 200 kOhm, and vrec falls
 to 1.46 V at 150 kOhm and 1.34 V at 100 kOhm, where it delivers more only because the lower vrec suits it.
 
