@@ -3,8 +3,10 @@
 import os
 import pathlib
 import re
-import subprocess
 import sys
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
+from solflip import model  # noqa: E402
 
 PASS_MODEL = "sky130_fd_pr__pfet_01v8"
 PASS_LENGTH = 0.18
@@ -51,14 +53,13 @@ def main():
     ports, lines = subckt(netlist.read_text(), "ad")
     deck = pathlib.Path(__file__).with_name("ad_loop.sp").read_text().splitlines()
     text = [deck[0], f".include {os.environ['SIGNOFF_HEADER']}", f".include {netlist}", opened(ports, lines)]
-    (run / "ad_loop.sp").write_text("\n".join(text + deck[1:]) + "\n")
-    (run / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
-    result = subprocess.run(["ngspice", "-b", "ad_loop.sp"], cwd=run, capture_output=True, text=True)
-    (run / "ad_loop.log").write_text(result.stdout + result.stderr)
-    figures = [line for line in result.stdout.splitlines() if re.match(r"^\w+ = \S+$", line)]
-    if result.returncode != 0 or re.search(r"^Error|simulation interrupted", result.stdout + result.stderr, re.M | re.I) \
-            or not any(line.startswith("pm_deg = ") for line in figures):
-        sys.exit(f"ad_loop: ngspice failed, see {run / 'ad_loop.log'}")
+    try:
+        printed = model.run_text("ad_loop", "\n".join(text + deck[1:]) + "\n", run)
+    except model.ModelError as error:
+        sys.exit(f"ad_loop: {error}")
+    figures = [line for line in printed.splitlines() if re.match(r"^\w+ = \S+$", line)]
+    if not any(line.startswith("pm_deg = ") for line in figures):
+        sys.exit(f"ad_loop: no pm_deg, see {run / 'ad_loop.log'}")
     print("\n".join(figures))
 
 

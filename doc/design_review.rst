@@ -51,7 +51,8 @@ Findings on the plan
      - cond chatters or drops near 80 degrees, and the flip fires far too early
      - high
      - Stable regulation loop, cond from the pass gate with hysteresis, trigger after 16 quiet clock cycles
-     - ad_stability; window prints trigger_lag_us; ad_falling (case 3)
+     - ad_stability; window prints trigger_lag_us; ad_falling (case 3); sequencer_bench drives a
+       chattering cond with gaps under 16 cycles
    * - 6
      - At fast_hot the regulator dragged vrec off the corner
      - With vref = 0.75 V and vrec at 1.8 V the shunt sinks up to 1 mA
@@ -64,8 +65,8 @@ Findings on the plan
      - medium
      - loops prints the off-leakage of each capacitor terminal; presets move to the model's steady state
        once the model exists
-     - loops (leak_max_na, 0.17 nA at fast_hot). flip_efficiency at fast_hot is met from the ideal
-       presets only, and the model presets wait for the model, which is listed in signoff/pending
+     - loops (leak_max_na); the window is now preset from the model's steady state with that leakage
+       (finding 28), and flip_efficiency and model_agreement are met at every corner from it
    * - 8
      - Power-up from zero stalls below the specified range
      - With no flips and R_L = 100 kOhm, vrec stalls near 0.7 to 1.1 V
@@ -92,7 +93,7 @@ Findings on the plan
      - medium
      - The window is listed first and its three corners are started first. The real time of each bench
        is printed by CI from the sign-off report
-     - CI log
+     - CI log; with the model, the flow and the sequencer's bench CI takes 31 to 35 minutes on 8 cores
 
 Cases from the second review
 ----------------------------

@@ -92,19 +92,25 @@ def deck_text(deck, header, netlist, overrides, local=None, params=None):
     return "\n".join([lines[0], f".include {header}", f".include {netlist}", f".include {KIT_CELLS}"] + body) + "\n"
 
 
-def run_deck(name, deck, folder, header, netlist, overrides=None, local=None, params=None):
-    """One ngspice run in its own folder; returns its printed figures, or raises on any error."""
+def run_text(name, text, folder):
+    """One ngspice run of a deck's text in its own folder; returns what it printed, or raises on any error."""
     folder.mkdir(parents=True, exist_ok=True)
     if not (folder / ROOT_LINK).exists():
         (folder / ROOT_LINK).symlink_to(ROOT)
     (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
-    (folder / f"{name}.sp").write_text(deck_text(deck, header, netlist, overrides or {}, local, params))
+    (folder / f"{name}.sp").write_text(text)
     result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
     log = result.stdout + result.stderr
     (folder / f"{name}.log").write_text(log)
     if result.returncode != 0 or re.search(r"^\s*Error:|simulation interrupted|\bfailed!", log, re.M | re.I):
         raise ModelError(f"{name}: ngspice failed, see {folder / (name + '.log')}")
-    return read_figures(result.stdout, name)
+    return result.stdout
+
+
+def run_deck(name, deck, folder, header, netlist, overrides=None, local=None, params=None):
+    """One run of a project deck behind the corner's header and netlist; returns its printed figures."""
+    text = deck_text(deck, header, netlist, overrides or {}, local, params)
+    return read_figures(run_text(name, text, folder), name)
 
 
 def block_runs(folder, header, netlist, supply=True, jobs=3):

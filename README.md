@@ -41,7 +41,7 @@ run took 1853 s on 8 cores, against an aim of 30 minutes. The longest single run
 block runs and the model (about a minute in Run A) before the transistors (7 to 9 minutes).
 
 `signoff/pending` lists what is not met: charge_into_cl_slow_loaded, the net charge within 2 ms at
-slow_cold with R_L = 100 kOhm (−7.5 nC). A model study and three recorded attempts show it out of
+slow_cold with R_L = 100 kOhm (−7.5 nC in Run A, transistors with the active diode extracted). A model study and three recorded attempts show it out of
 reach with four flying capacitors (doc/notes/charge_loaded.rst).
 
 The window bench runs the block runs and the real-number model at its corner, and starts the transistors
