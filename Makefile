@@ -29,15 +29,16 @@ build/synth/sequencer.spice: build/synth/sequencer.json tools/sequencer_netlist.
 	python3 tools/sequencer_netlist.py $< $@
 
 # drawn cells; the GDS is built, never committed
-layout: build/gds/ad.gds
+DRAWN := ad
+layout: $(DRAWN:%=build/gds/%.gds)
 
-build/gds/ad.gds: layout/ad.py
-	python3 layout/ad.py $@
+build/gds/%.gds: layout/%.py layout/devices.py
+	python3 layout/$*.py $@
 
-# committed picture of the layout, drawn by KLayout's Python module
+# committed pictures of the layouts, drawn by KLayout's Python module
 PYTHON_EXE ?= python3
-layout-png: build/gds/ad.gds
-	$(PYTHON_EXE) layout/png.py $< doc/ad_layout.png
+layout-png: layout
+	for cell in $(DRAWN); do $(PYTHON_EXE) layout/png.py build/gds/$$cell.gds doc/$${cell}_layout.png || exit 1; done
 
 # main job: the whole IP through one zero crossing at the typical corner
 window: all
