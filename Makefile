@@ -29,7 +29,7 @@ build/synth/sequencer.spice: build/synth/sequencer.json tools/sequencer_netlist.
 	python3 tools/sequencer_netlist.py $< $@
 
 # drawn cells; the GDS is built, never committed
-DRAWN := ad
+DRAWN := ad reg bias pkd ro
 layout: $(DRAWN:%=build/gds/%.gds)
 
 build/gds/%.gds: layout/%.py layout/devices.py
@@ -41,8 +41,11 @@ layout-png: layout
 	for cell in $(DRAWN); do $(PYTHON_EXE) layout/png.py build/gds/$$cell.gds doc/$${cell}_layout.png || exit 1; done
 
 # main job: the whole IP through one zero crossing at the typical corner
+# signoff sim at one corner also prints the rows stated at another, such as the slow_cold charge rows, as
+# missed, so the window's own figures decide the exit status.
 window: all
-	signoff sim $(CONFIG) window --corner typical
+	-signoff sim $(CONFIG) window --corner typical --out build/window
+	python3 tools/window_summary.py build/window/spec/window/typical
 
 # stock OpenROAD flow on the sequencer, figures as signoff reads them
 flow:
@@ -71,9 +74,10 @@ sweeps: all
 plots:
 	python3 tools/plots.py flip build/signoff/solflip/spec/window/typical doc/flip_waveform.png
 	python3 tools/plots.py quiescent build/signoff/solflip doc/quiescent_corners.png
+	python3 tools/plots.py shunt build/signoff/reg doc/shunt_current.png
 
 datasheet: plots
-	python3 tools/results.py doc/datasheet.md --run "$(RUN)"
+	python3 tools/results.py doc/datasheet.md --readme README.md --run "$(RUN)"
 
 # generated sizing tables, committed
 tables:

@@ -15,8 +15,12 @@ cpeh in 0 100n
 cl out 0 10u
 .ic v(out)={vdd} v(in)={vdd+0.02}
 
-* 20 nA bias from vrec
-ibias out ib 20n
+* bias from the bias cell on vrec, unused outputs loaded
+xbias out 0 ib ib2 ib3 ib4 ib5 bias
+xl2 ib2 ib2 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xl3 ib3 ib3 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xl4 ib4 ib4 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xl5 ib5 ib5 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 vhold hold 0 0
 
 * Gear integration: under the trapezoidal method the current through vsense into C_L rings point

@@ -7,8 +7,12 @@ vout out 0 {vdd}
 vin src 0 pwl(0 {vdd+0.04} 0.2m {vdd+0.04} 4.2m {vdd-0.01})
 rin src in 10
 
-* 20 nA bias from vrec
-ibias out ib 20n
+* bias from the bias cell on vrec, unused outputs loaded
+xbias out 0 ib ib2 ib3 ib4 ib5 bias
+xl2 ib2 ib2 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xl3 ib3 ib3 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xl4 ib4 ib4 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xl5 ib5 ib5 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 vhold hold 0 0
 
 * kit buffer as the sequencer's load on cond

@@ -69,8 +69,8 @@ cseqn rise_n_seq 0 5f
 .control
 set num_threads=1
 save p n hold rise_p rise_n vk vblock#branch vib#branch
-* 50 ns resolves the edges of rise into the kit buffers; 0.2 us gave the same figures
-tran 0.1u $&tstop 0 50n
+* 0.2 us gave the same figures as 50 ns, whose edges of rise into the kit buffers were resolved
+tran 0.1u $&tstop 0 0.2u
 
 let vmid = 0.5*v(vk)[length(v(vk)) - 1]
 let npts = length(time)

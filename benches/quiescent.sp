@@ -48,13 +48,17 @@ ren en_source en 1k
 vmode mode_source 0 {vdd}
 rmode mode_source mode 1k
 
+* The operating point can leave the ring balanced at mid-rail, where it stayed at fast_hot once its
+* wire estimates were gone, so r1 is held low for the operating point and released at the start.
+.ic v(xcore.xro.r1)=0
+
 * power averaged over this span
 .csparam avg_from = 100u
 .csparam avg_to = 200u
 
 .control
 set num_threads=1
-save i(vmeter) v(clk) v(clk_seq) v(vrec_source) @m.xcore.xreg.xshunt.xms.msky130_fd_pr__nfet_01v8[id]
+save i(vmeter) v(clk) v(clk_seq) v(vrec_source) i(v.xcore.vsense_reg)
 + v(hold) v(s0) v(s1) v(s2) v(s3) v(s4) v(s5) v(s6) v(s7) v(s8) v(s9) v(s10) v(s11) v(s12) v(s13) v(s14) v(s15) v(s16)
 
 tran 20n $&avg_to 0 20n
@@ -64,10 +68,10 @@ let i_na = supply_avg * 1e9
 echo "p_uw = $&p_uw"
 echo "i_na = $&i_na"
 
-* shunt current beside the power
-meas tran shunt_avg avg @m.xcore.xreg.xshunt.xms.msky130_fd_pr__nfet_01v8[id] from=$&avg_from to=$&avg_to
-let i_shunt_na = shunt_avg * 1e9
-echo "i_shunt_na = $&i_shunt_na"
+* regulator's draw beside the power: divider, OTA and shunt
+meas tran reg_avg avg i(v.xcore.vsense_reg) from=$&avg_from to=$&avg_to
+let i_reg_na = reg_avg * 1e9
+echo "i_reg_na = $&i_reg_na"
 
 * the oscillator must be running while the power is taken
 let half = v(vrec_source)[0] / 2

@@ -8,21 +8,15 @@ xl2 ib2 ib2 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 as=0.29 ad=0.29 ps=2.58 pd=
 xl3 ib3 ib3 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xl5 ib5 ib5 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
-* reg in its two halves, joined at DC through the inductor
-vmota vrec vota 0
-vmib ibr ibota 0
-xota vota 0 vref ibota gota reg_ota
-lbreak gota gate 1e12
-cinj inj gate 1
+* reg with its shunt gate opened (benches/regulator_loop.py): the OTA drives gate and the shunt takes gp,
+* joined at DC through the inductor; a copy of the shunt on vload keeps the OTA's load
+vmdut vrec vdut 0
+vmib ibr ibdut 0
+xdut vdut 0 vref ibdut gate gp vload reg_open
+lbreak gate gp 1e12
+cinj inj gp 1
 vinj inj 0 dc 0 ac 1
-xshunt vrec 0 gate reg_shunt
-
-* A second shunt on its own supply restores the OTA's load that the break removed.
-xload vload 0 gota reg_shunt
 vload vload 0 1.5
-
-* Unpowered whole reg, so that its halves are in the netlist
-xunused 0 0 0 0 reg
 
 vref vrs 0 0.75
 rref vrs vref 100k
@@ -33,11 +27,12 @@ iin 0 vrec {iextra}
 
 .control
 set num_threads=1
-save gota gate vrec vmota#branch vmib#branch
+save gate gp vrec vmdut#branch vmib#branch vload#branch
 
-* OTA and divider current, with the bias unit that it sinks
+* OTA and divider current, with the bias unit that it sinks: the block's draw less its shunt's, which
+* the copy on vload carries at the same gate
 op
-let i_ota_na = (vmota#branch + vmib#branch)*1e9
+let i_ota_na = (vmdut#branch + vload#branch + vmib#branch)*1e9
 let ib_reg_na = vmib#branch*1e9
 let vrec_v = v(vrec)
 set iota = "$&i_ota_na"
@@ -45,7 +40,7 @@ set ibreg = "$&ib_reg_na"
 set vrecop = "$&vrec_v"
 
 ac dec 20 10m 100meg
-let loop = -v(gota)/v(gate)
+let loop = -v(gate)/v(gp)
 let loopdb = db(loop)
 let loopph = 180/pi*cph(loop)
 meas ac f0 when loopdb=0 fall=1
@@ -60,7 +55,7 @@ set gdc0 = "$&g0_0u_db"
 alterparam iextra=60u
 reset
 ac dec 20 10m 100meg
-let loop = -v(gota)/v(gate)
+let loop = -v(gate)/v(gp)
 let loopdb = db(loop)
 let loopph = 180/pi*cph(loop)
 meas ac f60 when loopdb=0 fall=1

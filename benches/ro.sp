@@ -15,7 +15,12 @@ vib ibro ib 0
 xdut clk vr 0 ib ro
 
 * 500 cycles after start-up down to 72 kHz, below the slowest crossing (80.8 kHz)
-.csparam ro_stop = 7m
+.param ro_span = 7m
+.csparam ro_stop = {ro_span}
+
+* Damped trapezoidal rule: undamped, at the 50 ns step the buffer's output rang from point to point
+* after an edge, and one point back at the rail read as a runt (four in a fast_hot sample).
+.option xmu=0.4
 
 * sequencer's clock input
 xbuf clk 0 0 vl vl clkb sky130_fd_sc_hd__buf_1
@@ -27,8 +32,8 @@ set wr_singlescale
 set wr_vecnames
 save clk clkb vr vring#branch vib#branch
 
-* 20 ns resolves a runt
-tran 10n $&ro_stop 0 20n
+* 50 ns puts two points in a runt of 0.1 us, the narrowest seen in the first cut
+tran 10n $&ro_stop 0 50n
 wrdata ro.txt v(clkb)
 
 let vmid = 0.5*v(vr)[length(v(vr))-1]

@@ -10,6 +10,7 @@ from solflip import measure, model, waveforms  # noqa: E402
 
 PRESETS = ["amp", "phase_deg", "im0", "vcm0", "vpeh0", "vfly1", "vfly2", "vfly3", "vfly4", "t_zero"]
 LEAD_US = 500
+ROW_PARAMETERS = ("rl", "vref_level")
 
 
 def presets_file(figures):
@@ -22,27 +23,31 @@ def presets_file(figures):
 def main():
     header, netlist, folder = model.corner_environment()
     vdd = float(os.environ["SIGNOFF_VDD"])
+    # circuit parameters that a row may set with at = {...}
+    load = {name: os.environ[f"SIGNOFF_{name.upper()}"] for name in ROW_PARAMETERS if f"SIGNOFF_{name.upper()}" in os.environ}
 
-    # block runs and the model, for the flip alone with vrec held
-    blocks = model.block_runs(folder / "blocks", header, netlist, supply=False)
+    # block runs and the model with vrec held; the regulator's run feeds only the model's power balance
+    blocks = model.block_runs(folder / "blocks", header, netlist, leave_out=("regulator",))
     values = model.parameters(blocks)
     params = folder / "model.params"
     model.write_parameters(params, values, "block runs at this corner for the flip alone, written by benches/window.py")
     executable = model.compile_model(folder / "model")
+    settings = {"rl": load["rl"]} if "rl" in load else {}
     steady = model.run_model(executable, params, folder / "model.log", vrec=vdd, mode=1, preset_lead_us=LEAD_US,
-                             flips_only=1)
+                             flips_only=1, **settings)
 
-    # transistors from the model's state, at the load that the row sets
-    load = {"rl": os.environ["SIGNOFF_RL"]} if "SIGNOFF_RL" in os.environ else {}
+    # transistors from the model's state
     model.run_deck("window", "benches/window.sp", folder, header, netlist,
                    local={"window_presets.inc": presets_file(steady)}, params=load)
     data = waveforms.read(folder / "window.txt", measure.WINDOW_COLUMNS)
     figures = measure.window(data, vdd)
     figures["model_flip_eff_pct"] = steady["flip_eff_pct"]
     figures["model_flip_eff_net_pct"] = steady["flip_eff_net_pct"]
-    # A window with no flip prints no comparison, so the agreement row reads no value and fails.
+    figures["model_q_cl_nc"] = steady["q_cl_2ms_nc"]
+    # A window with no flip prints no comparison, so the agreement rows read no value and fail.
     if "flip_eff_pct" in figures:
         figures["model_error_pp"] = model.error_pp(steady["flip_eff_pct"], figures["flip_eff_pct"])
+        figures["model_charge_error_nc"] = abs(steady["q_cl_2ms_nc"] - figures["q_cl_nc"])
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 

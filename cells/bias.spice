@@ -44,10 +44,4 @@ xmo4 ib_reg pg vrec vrec sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 as=0.58 ad=0.58 ps
 * a quarter unit at the same width, since narrow PMOS shift threshold; the peak detector has 20 nA in all
 xmo5 ib_pk pg vrec vrec sky130_fd_pr__pfet_01v8 w=2 l=16 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
 
-* wire
-cw_pg pg vss 5f
-cw_ng ng vss 3f
-cw_ns ns vss 2f
-cw_x x vss 1f
-
 .ends bias

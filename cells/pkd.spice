@@ -9,8 +9,6 @@ xmb2 ib ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 nf=1 as=0.29 ad=0.29 ps=2.58 
 xsp p n vrec vss ib hold rise_p pkd_side
 xsn n p vrec vss ib hold rise_n pkd_side
 
-cw_ib ib vss 3f
-
 .ends pkd
 
 * One side: x is tracked onto h, y is the other piezo node
@@ -80,19 +78,5 @@ xmi1n rb r i1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 as=0.12 ad=0.12 ps=1.4
 xmi1s i1 bn vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xmi2n rise rb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
 xmi2p rise rb vrec vrec sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
-
-* wire
-cw_s s vss 2f
-cw_a a vss 2f
-cw_b b vss 2f
-cw_c c vss 1f
-cw_o o vss 2f
-cw_d d vss 2f
-cw_h h vss 3f
-cw_r r vss 2f
-cw_rh rh vss 1f
-cw_i1 i1 vss 1f
-cw_rb rb vss 2f
-cw_rise rise vss 3f
 
 .ends pkd_side

@@ -38,13 +38,6 @@ xmd2 vss vss mid mid sky130_fd_pr__pfet_01v8 w=4 l=20 nf=1 as=1.16 ad=1.16 ps=8.
 xcdt vrec mid sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 xcdb mid vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 
-* wire
-cw_mid mid vss 2f
-cw_tail tail vss 2f
-cw_da da vss 1f
-cw_pb pb vss 1f
-cw_gate gate vss 3f
-
 .ends reg_ota
 
 * NMOS shunt, 36 to 50 fF of gate over 1 to 60 uA, below the 0.12 pF limit

@@ -67,16 +67,4 @@ xsnc scn ib vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 nf=1 as=2.9 ad=2.9 ps=20.58
 xpo clk c vrec vrec sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
 xno clk c vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
 
-* wire
-cw_r1 r1 vss 2f
-cw_r2 r2 vss 2f
-cw_r3 r3 vss 2f
-cw_r4 r4 vss 2f
-cw_r5 r5 vss 2f
-cw_a a vss 1f
-cw_b b vss 1f
-cw_c c vss 1f
-cw_pb pb vss 3f
-cw_ib ib vss 3f
-
 .ends ro

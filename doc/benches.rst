@@ -10,6 +10,11 @@ Window
 
 The window is a command bench (``benches/window.py``). It first makes the model's block runs at the
 corner and runs the model to its steady state with vrec held at the corner's vdd (doc/model.rst). The
+IP's idle draw for the model comes from a light run of the same testbench body with the piezo at rest
+(``benches/idle.sp``, the sequencer in Icarus, 120 to 160 us after en rises at 50 us), because the
+quiescent bench's kit-cell sequencer costs minutes of CPU at its 20 ns step. It reads 212 nA at
+typical against 254 nA from the quiescent bench with the kit cells over 30 to 70 us, and it prints no
+figure if hold rises in its span. The model bench takes the same run. A row may set rl or vref_level, which reach the deck as parameters. The
 transistor run then starts 0.5 ms before the zero crossing of the motional current, with the transducer,
 C_peh and the flying capacitors at the model's state there, leakage included, and the p-side diode
 conducting. It ends 3.5 ms after the crossing.
@@ -42,6 +47,14 @@ conducting. It ends 3.5 ms after the crossing.
        periods
    * - model_error_pp
      - \|model_flip_eff_pct − flip_eff_pct\|, printed only when the transistors flip
+   * - model_q_cl_nc
+     - the model's net charge into C_L over the 2 ms after the next p-side zero crossing of its steady state,
+       at the same R_L, less the IP's idle draw from its idle run (benches/idle.sp)
+   * - model_charge_error_nc
+     - \|model_q_cl_nc − q_cl_nc\|, printed only when the transistors flip
+   * - q_reg_nc
+     - charge drawn by the regulator (divider, OTA and shunt) over the whole run, through its own sense
+       source in solflip_core
    * - idle_triggers
      - flips before which neither cond was high at any time since the end of the previous flip (or the
        start of the run)

@@ -1,22 +1,66 @@
-Active diode layout
-===================
+Layouts
+=======
 
-The active diode (``ad``) is the one drawn block. ``layout/ad.py`` draws it with gdstk from the devices of
-``cells/ad.spice`` and writes ``build/gds/ad.gds`` (``make layout``). The GDS is built, never committed.
-``doc/ad_layout.png`` is KLayout's rendering of that GDS with the kit's layer properties, made by
-``make layout-png`` (``layout/png.py``).
+Five leaf blocks are drawn: the active diode (ad), the shunt regulator (reg), the bias, the peak detector
+(pkd) and the ring oscillator (ro). Each has one short gdstk script in ``layout/`` that places the
+block's devices by hand and writes ``build/gds/CELL.gds`` (``make layout``). The GDS files are built,
+never committed. ``make layout-png`` renders each one to ``doc/CELL_layout.png`` with KLayout and the
+kit's layer properties (``layout/png.py``).
+
+The scripts share one device drawer, ``layout/devices.py``: vertical poly fingers with contacted
+columns, a horizontal gate over vertical diffusion strips for the long-channel devices (with tied
+dummies), well and substrate ties, implants and wells, a MIM capacitor whose two plates come down to
+metal 1 pins, a via stack, and a res_high_po strip with its contact heads. The wiring is the same in
+every block. Devices sit in rows, and every terminal runs straight up or down in metal 1 to a metal 2
+track in the channel between two rows. A net that reaches more than one channel goes through a metal 1
+spine at the left edge. A script stops if two drops of different nets would touch. The ro script also
+lets nets whose spans are apart share one track of a channel, which keeps its ring nodes short.
+
+Every block is clean in Magic's and KLayout's DRC and matches its schematic in netgen's LVS, and every
+bench in ``signoff/solflip.toml`` simulates its extraction (capacitance only). Each block also has its
+own configuration of kind analog with one row on the block alone, listed below. A drawn block has lost
+the estimated wire capacitors of its schematic, so a run with ``--schematic`` now has no wiring at all.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Size (um)
+     - Area (um²)
+     - Wiring (fF)
+     - Configuration and row
+   * - ad
+     - 50.7 × 55.0
+     - 2788
+     - 187
+     - signoff/ad.toml: comparator_offset (locked)
+   * - reg
+     - 36.1 × 64.4
+     - 2323
+     - 170
+     - signoff/reg.toml: regulation (locked), regulation_corners
+   * - bias
+     - 45.2 × 231.7
+     - 10481
+     - 123
+     - signoff/bias.toml: bias_startup
+   * - ro
+     - 43.1 × 26.7
+     - 1150
+     - 116
+     - signoff/ro.toml: ro_frequency
+
+Areas are signoff's ``CELL.area_um2`` and wiring its ``CELL.wiring_fF``, from ``signoff run`` of each
+configuration in the working tree.
+
+Active diode
+------------
 
 .. image:: ad_layout.png
    :width: 600
 
-The script has its own small device drawer for two shapes: vertical poly fingers with contacted columns,
-and a horizontal gate over vertical diffusion strips for the long-channel devices. It places the devices in
-rows by hand and runs every terminal straight up or down in metal 1 to a metal 2 track in the channel
-between two rows. Nets that reach more than one channel go through a metal 1 spine on the left edge. The
-script stops if two drops of different nets would touch.
-
 Floorplan
----------
+~~~~~~~~~
 
 From the bottom up:
 
@@ -51,7 +95,7 @@ was estimated, not simulated. The comparator's sources reach the same nets throu
 left edge and carry only nanoamperes.
 
 Comparator pair
----------------
+~~~~~~~~~~~~~~~
 
 The comparator compares the source of the in-side pair (xm1a, xm1b) with the source of the out-side
 device (xm2), so its offset is the threshold difference between the two sides plus the error of the 6 : 2
@@ -66,7 +110,7 @@ the six 5 nA units of the in side, s the two of the out side, b the four diode u
 the conduction-sense units. The c, s and b groups all have their centroid at the middle of the row.
 
 What this buys against the 4 mV limit
--------------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The limit bounds the sigma of the offset over mismatch samples, and the layout cannot lower the random
 part. Its job is to add no systematic part. With the three devices side by side in the order xm1a, xm1b,
@@ -74,17 +118,124 @@ xm2 at the same 11 um pitch, the in-side centroid would lie 16.5 um from xm2, an
 gradient of g mV/um would shift every part's offset by 16.5 g mV. In this layout the two centroids
 coincide and a linear gradient cancels to first order, in the pair and in the mirror array.
 
-The random part is close to the limit. ``signoff run signoff/ad.toml`` gives a sigma of 3.11 mV over the
-row's 30 fixed-seed samples on the extracted block, where the schematic gave 2.69 mV over the same seeds.
-The nominal offsets agree (12.55 mV extracted, 12.65 mV schematic, ``signoff sim signoff/ad.toml offset
---samples 0``). The extracted netlist lists its devices in another order and holds six dummies, so the
-same seeds draw other values. Over 200 samples (``--samples 200``) the sigma is 3.04 mV extracted and
-3.19 mV on the schematic, so the two agree and 30 samples are a noisy estimate of about 3.1 mV.
+The random part is close to the limit. ``signoff run signoff/ad.toml`` gives a sigma of 3.13 mV over the
+row's 30 fixed-seed samples on the extracted block, with ib from the bias cell, also drawn, and a nominal
+offset of 12.55 mV. The figures below came from an ideal 20 nA source, before the bench took its bias
+from the cell. The sigma was then 3.11 mV extracted and 2.69 mV on the schematic over the same seeds, and
+the nominal offsets agreed (12.55 and 12.65 mV). The extracted netlist lists its devices in another order
+and holds six dummies, so the same seeds draw other values. Over 200 samples the sigma was 3.04 mV
+extracted and 3.19 mV on the schematic, so the two agree and 30 samples are a noisy estimate of about
+3.1 mV.
 
 Checks
-------
+~~~~~~
 
 ``signoff/ad.toml`` runs Magic's and KLayout's DRC, netgen's LVS, Magic's capacitance extraction and the
 offset row on the extracted block alone (30 fixed-seed samples at typical). Its planted fault leaves the tie out of xm2's well,
 which LVS must catch as a floating body. In ``signoff/solflip.toml`` ad has its layout key, so every
 bench that uses it simulates the extraction.
+
+Shunt regulator
+---------------
+
+.. image:: reg_layout.png
+   :width: 450
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Devices
+   * - 1
+     - substrate tie; the shunt xms in four 5 um fingers; xmb1a, xmb1b and xmb2 on one gate; xml1 and xml2
+       on one gate with a tied dummy each side; xmb3, xmt1 and xmt2 in a well at vrec
+   * - 2
+     - the input pair as four 4/2 um low-Vt halves in the order xmi1a, xmi2a, xmi2b, xmi1b in one well at
+       tail, with a dummy and a tie at each end
+   * - 3
+     - the divider xmd1 and xmd2 (4/20 um) in two equal wells 8 um apart, at vrec and at mid, both the
+       same way round
+   * - 4
+     - xcdt and xcdb, 15 by 15 um MIM, 2 um apart
+
+The halves of the input pair are copies of one another by translation, and the centroids of both sides
+fall on the middle of the row, so a linear gradient cancels to first order. The divider's wells are equal
+and each is tied to its own source, so the two diodes differ only by translation. The shunt's current
+reaches it over its own vrec and vss tracks in the lowest channel: each vrec column takes 15 uA at the
+60 uA end, through one via. Most of the 170 fF of wiring is on mid, vrec and vss at the capacitor plates,
+in parallel with the two 450 fF capacitors. The shunt gate carries 11.6 fF, against the loop's limit of
+0.12 pF on that node. Regulation on the extracted block reads 1.56, 1.54 and 1.60 % at typical,
+slow_cold and fast_hot over 30 samples, against 1.64, 1.64 and 1.69 % on the schematic
+(``signoff sim signoff/reg.toml regulator --corner CORNER``, with and without ``--schematic``). The
+regulator's loop bench opens the shunt gate in whichever netlist it is handed
+(``benches/regulator_loop.py``), and reads 85.4 degrees at slow_cold on the extraction.
+
+The planted layout fault of ``signoff/reg.toml`` leaves the tie out of xmd2's well, so the body of one
+divider diode floats, which LVS must catch.
+
+Bias
+----
+
+.. image:: bias_layout.png
+   :width: 300
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Devices
+   * - 1
+     - substrate tie
+   * - 2
+     - xmn2a, xmn2b, xmn1, xmn2c, xmn2d on one ng gate, l = 2 um, a tied dummy at each end
+   * - 3
+     - xmx, xmo1, xmo2, xmp1, xmp2, xmo3, xmo4, xmo5 and xms, one well at vrec, one pg gate line, dummies
+       of l = 4 and 16 um at the ends
+   * - 4
+     - xcx, an 8 by 8 um MIM
+   * - right
+     - xr1 to xr10, 225 um strips at 0.8 um pitch, a dummy strip tied to vss at each end
+
+xmp1 and xmp2 sit side by side in the middle of the PMOS row, so the core ratio and every output share one
+gate line and the same neighbours. xmo5 keeps its 16 um channel: its gate rises from the same poly line,
+so its source edge lines up with the row. The 1 : 4 pair is ordered B B A B B, so both centroids fall on
+xmn1. The cell is set by the resistor strips and is about 80 % empty. Cutting the same resistance into
+shorter segments would bring it near 4,000 um², but it changes the schematic, and that is left for the
+macro's floorplan. Magic extracts 123 fF of wiring, mostly on vss and vrec; pg carries 17.9 fF and ng
+14.0 fF. Start-up on the extracted block takes 3.4, 7.2 and 1.1 us after the 10 us ramp at typical,
+slow_cold and fast_hot, against 2.9, 6.5 and 0.4 us on the schematic, and 0 us after the 100 ms ramp.
+
+Ring oscillator
+---------------
+
+.. image:: ro_layout.png
+   :width: 450
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Devices
+   * - 1
+     - NMOS current sources xmb1a, xmb1b, xmb2, xsn1 to xsn5, xsna, xsnb, xsnk and xsnc on one ib line,
+       dummies at the ends
+   * - 2
+     - NMOS switches xin1 to xin5, xina, xinb, xink, xinc and xno
+   * - 3
+     - PMOS switches xip1 to xip5, xipa, xipb, xipk, xipc and xpo
+   * - 4
+     - PMOS current sources xmb3, xsp1 to xsp5, xspa, xspb, xspk and xspc on one pb line, well tie above
+
+Each stage is one column of xsn, xin, xip and xsp, drawn the same way. The columns run in the order
+3 4 2 5 1, so no hop spans more than two columns and every ring track is 5.0 um long. In plain ring order
+r5 would carry 5.2 fF against 2.25 fF on the other nodes, and the fifth stage would be the slowest. The
+Schmitt trigger follows the ring, and the driver with c and clk sits at the far end, more than 10 um from
+any ring track. The ring nodes carry 2.8 to 3.9 fF of wiring, about half of it coupling to other ring
+nodes, where the schematic had estimated 2 fF, and every stage is 1.34 to 1.55 times slower than on the
+schematic without wiring.
+
+The clock is therefore slower on the extraction: 107.0, 108.4 and 95.4 kHz at typical, slow_cold and
+fast_hot, against 154.4, 168.2 and 134.0 kHz on the schematic without wiring and about 123 kHz at
+typical with the old estimates (``signoff sim signoff/ro.toml ro --corner CORNER --at ro_span=1.5e-3``).
+It stays inside the 80 to 200 kHz row, and ten mismatch samples at fast_hot give 86.5 to 106.5 kHz. A
+flip of 36 cycles takes about 336 us at typical instead of 288 us. The ring was not resized for it.

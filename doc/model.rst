@@ -30,7 +30,8 @@ order:
        g_k = (dt/R_k) / (1 + dt/(R_k C_k)), so charge is conserved exactly
    * - bridge
      - with no switch closed and hold low, a diode turns on once |v_peh| passes vrec by the comparator's
-       turn-off offset, and stays on while the motional current flows its way; |v_peh| is then held at
+       turn-off offset while the motional current flows its way, and stays on until that current
+       reverses; |v_peh| is then held at
        most one forward drop above vrec and the excess charge goes to vrec. At each turn-off the diode's
        reverse charge is taken from vrec, and cond falls one cond delay after the current's zero
    * - leakage
@@ -53,7 +54,8 @@ Parameters
 The model reads one parameter file, ``name value`` per line, and stops with ``$fatal`` on a missing,
 repeated, unknown or garbled entry. A run for the flip alone (``+flips_only``, vrec held) may leave out
 the last three, which feed only the power balance, and prints no power; the window bench runs the model
-that way and skips the idle and regulator runs. ``solflip/model.py`` writes it from block runs that it makes at the
+that way with the idle run and without the regulator's run, so that its net charge counts the IP's own
+draw. ``solflip/model.py`` writes it from block runs that it makes at the
 corner through the header and netlist that signoff hands the bench, the active diode extracted:
 
 .. list-table::
@@ -79,8 +81,9 @@ corner through the header and netlist that signoff hands the bench, the active d
      - offset
      - comparator turn-off offset, nominal
    * - i_idle_na
-     - quiescent (benches/quiescent.sp, averaged over 30 to 70 us instead of 100 to 200 us)
-     - supply current of the idle IP
+     - idle (benches/idle.sp: the whole IP at rest, sequencer in Icarus, 120 to 160 us after en)
+     - supply current of the idle IP, without the sequencer's own (about 42 nA at typical: 212 against
+       254 nA from the quiescent bench's kit cells)
    * - vreg_v, r_reg_ohm
      - regulator
      - vrec at no input current, and its rise over 60 uA
@@ -118,11 +121,12 @@ charge that arrives during the share phases is shared with the capacitors, so ta
 V_after overstates the correction, and flip_eff_net_pct is a bookkeeping figure rather than the switch
 network's own efficiency.
 
-The model's net charge within 2 ms reads about 4.5 nC below the transistors' at slow_cold with
-R_L = 100 kOhm (−12.0 against −7.5 nC), although the flip efficiencies agree within half a point. The
-cause was not isolated. We suspect the diode's clamp, which turns on at one offset and holds one drop,
-but that was not checked. The model is used there to rank
-and bound design changes (doc/notes/charge_loaded.rst), not in place of the window.
+The window also prints the model's net charge within 2 ms beside the transistors' (model_q_cl_nc and
+q_cl_nc), and model_charge_error_nc, their distance, must be within 2 nC at every corner with R_L open
+and at 100 kOhm. Until the diode's turn-on took the current's direction, the model read 4.5 nC low at
+slow_cold with R_L = 100 kOhm (doc/notes/model.rst). With the fix, and the same block runs, it reads
+−6.2 nC before the idle draw against the transistors' −7.5 nC, and the flip starts 184 us after the zero
+crossing against the transistors' 195 us.
 
 Limits
 ------

@@ -238,6 +238,25 @@ class Drawing:
         self.pin(top_x, top_y - PAD / 2, "down", top, name)
         return y - CAPM_FAR - PAD
 
+    def fingers_flipped(self, name, x, y, w, l, nets, gate, kind, lvt=False):
+        """fingers() upside down: the gate bar and contact lie below the diffusion and drop, the columns rise."""
+        nf = len(nets) - 1
+        width = (nf + 1) * SD + nf * l
+        self.rect("diff", x, y, x + width, y + w)
+        self.diffs[kind].append((x, y, x + width, y + w))
+        for i, net in enumerate(nets):
+            cx = x + i * (SD + l)
+            self.column(cx, cx + SD, y, y + w, net, "up", name)
+        bar = y - 0.22 - 0.33
+        for i in range(nf):
+            fx = x + SD + i * (SD + l)
+            self.rect("poly", fx, bar, fx + l, y + w + ENDCAP)
+        self.rect("poly", x + SD, bar, x + width - SD, bar + 0.33)
+        self.poly_contact(snap(x + width / 2), bar + 0.08, gate, "down", name)
+        if lvt:
+            self.rect("lvtn", x - LVT, y - LVT, x + width + LVT, y + w + LVT)
+        return x + width
+
     # wiring
     def channel(self, y, nets, rising, falling):
         """Horizontal met2 tracks for nets from y up; rising pins come from the row below, falling from above."""

@@ -182,16 +182,15 @@ module model_tb;
             $display("vrec_v = %.6f", model.vrec);
             $display("vrec_drift_mv = %.4f", (model.vrec - vrec0) * 1e3);
         end
-        if (!model.flips_only)
-            charge_after_crossing();
+        charge_after_crossing();
         if (presets)
             write_presets();
         $finish;
     end
 
     // Net charge into C_L over the 2 ms after the zero crossing that ends the next p-side conduction, as the
-    // window counts it: the diodes' forward less reverse charge, less the IP's idle current and the load
-    // at the present vrec (+rl, open when not given).
+    // window counts it: the diodes' forward less reverse charge, less the IP's idle current (zero when a run for
+    // the flip alone leaves it out) and the load at the present vrec (+rl, open when not given).
     localparam real CHARGE_SPAN_S = 2e-3;
 
     task automatic charge_after_crossing();

@@ -264,9 +264,10 @@ module solflip_model (
                 conducting_p = 0;
                 conducting_n = 0;
             end else begin
-                // bridge: a diode turns on once |v_peh| passes vrec by its offset and stays on while the
-                // motional current flows its way, holding |v_peh| at most drop above vrec and passing the
-                // excess charge to vrec
+                // bridge: a diode turns on once |v_peh| passes vrec by its offset while the motional current
+                // flows its way, and stays on until that current reverses, holding |v_peh| at most drop above
+                // vrec and passing the excess charge to vrec. The drop is above the offset, so without the
+                // current's direction a diode that has just turned off would turn on again at once.
                 v_free = v_peh + i_motional * dt / C_PEH;
                 if (conducting_p && (held || i_motional <= 0.0)) begin
                     conducting_p = 0;
@@ -280,12 +281,10 @@ module solflip_model (
                     q_reversed += q_reverse;
                     e_reversed += vrec * q_reverse;
                 end
-                if (!held && !conducting_p && !conducting_n && v_free > vrec + offset) begin
+                if (!held && !conducting_p && !conducting_n && v_free > vrec + offset && i_motional > 0.0)
                     conducting_p = 1;
-                end
-                if (!held && !conducting_p && !conducting_n && v_free < -(vrec + offset)) begin
+                if (!held && !conducting_p && !conducting_n && v_free < -(vrec + offset) && i_motional < 0.0)
                     conducting_n = 1;
-                end
                 v_peh = v_free;
                 if (conducting_p && v_free > vrec + drop) begin
                     q_diode = (v_free - vrec - drop) * C_PEH;

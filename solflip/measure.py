@@ -122,6 +122,7 @@ def window(data, vdd):
         raise WaveformError(f"the run ends {t[-1] - zero:g} s after the zero crossing, short of {WINDOW_S:g} s")
 
     figures["q_cl_nc"] = waveforms.integral(t, data["i(vcl)"], zero, zero + WINDOW_S) * 1e9
+    figures["q_reg_nc"] = waveforms.integral(t, data["i_reg"], float(t[0]), float(t[-1])) * 1e9
     reverse = {"adp": waveforms.negative_charge_binned(t, current_p, zero, zero + WINDOW_S, REVERSE_BIN_S) * 1e9,
                "adn": waveforms.negative_charge_binned(t, current_n, zero, zero + WINDOW_S, REVERSE_BIN_S) * 1e9}
     figures["q_rev_p_nc"], figures["q_rev_n_nc"] = reverse["adp"], reverse["adn"]
@@ -241,7 +242,7 @@ def ro(data, vdd):
             "runts": short + partial}
 
 
-WINDOW_COLUMNS = ["v(p)", "v(n)", "v(vrec)", "i(vcl)", "i(vmotional)", "i_adp", "i_adn", "v(xcore.hold_sw)",
+WINDOW_COLUMNS = ["v(p)", "v(n)", "v(vrec)", "i(vcl)", "i(vmotional)", "i_adp", "i_adn", "i_reg", "v(xcore.hold_sw)",
                   "v(clk)", "v(cond_p)", "v(cond_n)"] + [f"v(xcore.sw{index})" for index in range(17)]
 
 

@@ -11,18 +11,17 @@ ROOT = Path(__file__).resolve().parent.parent
 MODEL_SOURCES = ["model/model_tb.sv", "model/solflip_model.sv", "rtl/sequencer.sv"]
 
 # Decks whose figures feed the model, with control parameters that shorten a run to what the model takes.
-# The idle current is averaged over four clock cycles after 30 us, where the full bench takes 100 us. The
-# longest run comes first, because a few run at a time.
+# The idle current comes from the whole IP at rest with the sequencer in Icarus, because the quiescent
+# bench's kit-cell sequencer costs minutes at its 20 ns step. The longest run comes first, because a few run
+# at a time.
 BLOCK_RUNS = {
-    "idle": ("benches/quiescent.sp", {"avg_from": "30u", "avg_to": "70u"}),
+    "idle": ("benches/idle.sp", {}),
     "loops": ("benches/loops.sp", {}),
     "clock": ("benches/ro.sp", {"ro_stop": "1.5m"}),
     "diode": ("benches/ad_falling.sp", {}),
     "offset": ("benches/offset.sp", {}),
     "regulator": ("benches/regulator.sp", {}),
 }
-# The power balance's blocks, which a run for the flip alone leaves out
-SUPPLY_BLOCKS = ("idle", "regulator")
 
 REGULATOR_SPAN_A = 60e-6
 # ngspice lowercases the strings of a .model line, such as d_cosim's path to the sequencer, so the project
@@ -113,10 +112,9 @@ def run_deck(name, deck, folder, header, netlist, overrides=None, local=None, pa
     return read_figures(run_text(name, text, folder), name)
 
 
-def block_runs(folder, header, netlist, supply=True, jobs=3):
-    """The block runs of BLOCK_RUNS at the corner of the header, a few at a time, without the supply's
-    when supply is false."""
-    chosen = {name: run for name, run in BLOCK_RUNS.items() if supply or name not in SUPPLY_BLOCKS}
+def block_runs(folder, header, netlist, leave_out=(), jobs=3):
+    """The block runs of BLOCK_RUNS at the corner of the header, a few at a time, but those in leave_out."""
+    chosen = {name: run for name, run in BLOCK_RUNS.items() if name not in leave_out}
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         runs = {name: pool.submit(run_deck, name, deck, folder / name, header, netlist, overrides)
                 for name, (deck, overrides) in chosen.items()}
@@ -137,8 +135,9 @@ def parameters(blocks):
         raise ModelError(f"diode: cond falls {lead:g} us ahead of the current's zero, which the model cannot take")
     values["drop_mv"], values["cond_delay_us"], values["q_rev_nc"] = drop, -lead, q_rev
     values["offset_mv"], = require(blocks["offset"], ["offset_mv"], "offset")
-    if all(name in blocks for name in SUPPLY_BLOCKS):
+    if "idle" in blocks:
         values["i_idle_na"], = require(blocks["idle"], ["i_na"], "idle")
+    if "regulator" in blocks:
         zero, full = require(blocks["regulator"], ["vrec_zero_v", "vrec_full_v"], "regulator")
         values["vreg_v"] = zero
         values["r_reg_ohm"] = (full - zero) / REGULATOR_SPAN_A
@@ -168,7 +167,7 @@ def run_model(executable, params, log, **settings):
     if result.returncode != 0 or "FATAL" in result.stdout + result.stderr:
         raise ModelError(f"model: run failed, see {log}")
     figures = read_figures(result.stdout, "model")
-    require(figures, ["flip_eff_pct"] + ([] if "flips_only" in settings else ["p_net_uw"]), "model")
+    require(figures, ["flip_eff_pct", "q_cl_2ms_nc"] + ([] if "flips_only" in settings else ["p_net_uw"]), "model")
     return figures
 
 

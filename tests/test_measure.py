@@ -78,7 +78,7 @@ def synthetic_window(reverse_p, reverse_n):
     reverse pulse of the given charge (C) inside the 2 ms after it."""
     time = np.linspace(0, 4e-3, 4001)
     data = {"time": time, "v(p)": np.full_like(time, 1.5), "v(n)": np.zeros_like(time),
-            "v(vrec)": np.full_like(time, 1.5), "i(vcl)": np.zeros_like(time),
+            "v(vrec)": np.full_like(time, 1.5), "i(vcl)": np.zeros_like(time), "i_reg": np.full_like(time, 4e-6),
             "i(vmotional)": 15e-6 * np.cos(2 * math.pi * 100 * time + math.pi / 2 - 2 * math.pi * 100 * 0.5e-3),
             "v(xcore.hold_sw)": np.zeros_like(time), "v(clk)": square_clock(time, 125e3),
             "v(cond_p)": np.zeros_like(time), "v(cond_n)": np.zeros_like(time)}
@@ -98,6 +98,11 @@ def test_reverse_charge_is_the_larger_of_the_two_diodes(reverse_p, reverse_n):
     assert figures["q_rev_p_nc"] == pytest.approx(reverse_p * 1e9, rel=0.02)
     assert figures["q_rev_n_nc"] == pytest.approx(reverse_n * 1e9, rel=0.02)
     assert figures["works"] == 0
+
+
+def test_regulator_charge_is_taken_over_the_whole_run():
+    figures = measure.window(synthetic_window(0.0, 0.0), vdd=1.5)
+    assert figures["q_reg_nc"] == pytest.approx(16.0, rel=0.01)
 
 
 @pytest.mark.parametrize("figures, worst", [({"a": 41.0, "b": 73.5}, ("b", 73.5)), ({"a": 73.5, "b": 41.0}, ("a", 73.5))])

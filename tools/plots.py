@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
-"""Datasheet plots from sign-off run folders: the flip waveform of a window run, and quiescent power over
-corners."""
+"""Datasheet plots from sign-off run folders: the flip waveform of a window run, quiescent power over corners,
+and the regulator's draw against a forced vrec."""
 import argparse
 import re
 import sys
@@ -66,13 +66,33 @@ def quiescent(folder, output):
     figure.savefig(output)
 
 
+def shunt(folder, output):
+    plt = pyplot()
+    figure, axis = plt.subplots(figsize=(4.6, 3.2), dpi=110)
+    for corner in CORNERS:
+        curve = folder / "spec" / "regulator" / corner / "shunt.txt"
+        data = waveforms.read(curve, ["v(vrec)", "i(vdut)"])
+        axis.semilogy(data["v(vrec)"], data["i(vdut)"] * 1e6, label=corner)
+    axis.axvline(1.5, color="grey", linestyle=":", linewidth=1)
+    axis.set_xlabel("vrec (V), vref = 0.75 V")
+    axis.set_ylabel("regulator current (uA)")
+    axis.set_title("Shunt regulator, divider and OTA included")
+    axis.legend(fontsize=8)
+    axis.grid(alpha=0.3, which="both")
+    figure.tight_layout()
+    figure.savefig(output)
+
+
+PLOTS = {"flip": flip, "quiescent": quiescent, "shunt": shunt}
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("plot", choices=["flip", "quiescent"])
+    parser.add_argument("plot", choices=sorted(PLOTS))
     parser.add_argument("folder", type=Path, help="window run folder, or the sign-off output folder")
     parser.add_argument("output", type=Path)
     options = parser.parse_args()
-    (flip if options.plot == "flip" else quiescent)(options.folder, options.output)
+    PLOTS[options.plot](options.folder, options.output)
 
 
 if __name__ == "__main__":

@@ -52,3 +52,35 @@ A wider regular-Vt xms (2/0.5 um) changed nothing. A low-Vt xms at 2/0.5 um
 restarted at once but leaked into ng at fast_hot and raised every output from
 26.6 to 38.4 nA. At 0.42/4 um low Vt it restarts at every corner and adds
 0.3% at fast_hot.
+
+Layout
+------
+
+``layout/bias.py`` draws the block (see the layout document for the
+floorplan). LVS matched on the first build, with the four MOS dummies and the
+two dummy resistor segments dropped as shorted devices.
+
+Start-up on the extracted block (``signoff sim signoff/bias.toml startup
+--corner CORNER``, and the same with ``--schematic``, where the schematic has
+no wire estimates any more):
+
+===========  =========  =========  ============  ===========
+Corner       extracted  schematic  output (nA)   core (nA)
+===========  =========  =========  ============  ===========
+typical      3.39 us    2.90 us    19.90         39.8
+slow_cold    7.16 us    6.46 us    15.43         30.9
+fast_hot     1.09 us    0.37 us    26.69         53.3
+===========  =========  =========  ============  ===========
+
+The start-up figures are those of the 10 us ramp. The 100 ms ramp reads 0 at
+every corner, on both netlists, since the core settles before the ramp ends.
+The output currents agree within 0.1% between the two netlists.
+
+**Implants between the resistor strips.** The strips stand 0.8 um apart, so
+the p+ implant and the poly cut that the drawer puts round each strip came
+0.23 and 0.26 um apart (psdm.1, npc.2). One implant and one cut now cover the
+whole array.
+
+**Well tie too far.** The PMOS row had ties at its ends only, and the
+middle devices were 15.5 um from them (LU.3). A tie row now runs under the
+row in the same well.

@@ -4,8 +4,11 @@ Net charge at R_L = 100 kOhm, slow_cold
 The row charge_into_cl_slow_loaded asks for positive net charge into C_L within 2 ms of the zero
 crossing at 1.2 V, slow process, 0 C and R_L = 100 kOhm. The load alone takes 24 nC in those 2 ms, and
 with R_L open the diodes deliver about 16 nC in the same time, because conduction returns only 1.66 ms
-after the crossing. A four-capacitor flip would need about 69 %, above its 66.7 % ideal, so the row is
-expected to stay unmet until the eight-capacitor mode. It is listed in signoff/pending with its figure.
+after the crossing. A four-capacitor flip would need about 69 %, above its 66.7 % ideal. An ideal-switch
+calculation of the loaded transducer at 1.2 V (66.7 % flip, ideal diodes) gives −4.0 nC at best and
+−7.1 nC with the flip's 416 us from the zero crossing to its end. Eight capacitors with their 17-phase
+flip give only +0.7 nC, so no capacitor count meets the row at 125 kHz and four cycles a phase. The row
+stays unmet, recorded out of reach, and is listed in signoff/pending with its figure.
 
 Record
 ------
@@ -30,9 +33,12 @@ Attempts
 --------
 
 The model (doc/model.rst) prints the same net charge, q_cl_2ms_nc, from its steady state with vrec
-held at 1.2 V and the load counted at R_L = 100 kOhm. With the block runs of slow_cold it reads about
-4.5 nC lower than the transistors (−12.0 against −7.5 nC), so it is used to rank design changes and to
-bound them, and the cheapest change that it ranks was run on transistors.
+held at 1.2 V and the load counted at R_L = 100 kOhm. When the attempts were made it read about 4.5 nC
+lower than the transistors (−12.0 against −7.5 nC), because a diode that had just turned off turned on
+again and delayed the flip by about 180 us (doc/notes/model.rst). The model figures of attempts 2 and 3
+are from that model. It was used to rank design changes, and the cheapest change that it ranked was run
+on transistors. With the diode fixed, the model reads −6.2 nC before the IP's own draw on the same block
+runs, and the window's model_charge_agreement rows hold it within 2 nC of the transistors.
 
 =====  ======================================================  ==========  ================================
 #      Design change                                           q_cl_nc     Run
@@ -47,10 +53,11 @@ bound them, and the cheapest change that it ranks was run on transistors.
        offset, leakage, reverse charge or idle current
 =====  ======================================================  ==========  ================================
 
-Attempt 3 bounds what any block design can give: with four capacitors the net charge within 2 ms stays
-negative even with ideal switches and diodes, because the flip keeps at most about 67 % and conduction
-returns too late for the load's 24 nC. On the model the faster clock and the shorter wait gain 1.8 and
+Attempt 3 ran on the model before its diode was fixed, so its −3.9 nC is no bound. The ideal-switch
+calculation above is: with four capacitors the net charge within 2 ms stays negative even with ideal
+switches and diodes, because the flip keeps at most about 67 % and conduction returns too late for the
+load's 24 nC. On the model the faster clock and the shorter wait gain 1.8 and
 1.3 nC alone and 2.5 nC together, and on transistors the shorter wait gains 0.8 nC. Both cost
 something: a 200 kHz clock draws more bias and sequencer power, and a shorter wait weakens the guard
 against a chattering cond (design review finding 5). The design keeps 16 cycles at 125 kHz, and the row
-stays listed with its figure until the eight-capacitor mode.
+stays listed with its figure.

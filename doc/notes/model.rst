@@ -57,3 +57,18 @@ The window's own deck named the sequencer for d_cosim by the project's absolute 
 the strings of a .model line, and the clone's temporary folder had capitals, so Icarus could not open
 the sequencer, no flip came and every window row failed; in the working copy, whose path is lowercase,
 all was well. The deck now reaches the project through a link named ``root`` in its run folder.
+
+The model's net charge read 4.5 nC low
+--------------------------------------
+
+At slow_cold with R_L = 100 kOhm the model gave −12.0 nC of net charge within 2 ms, where the transistors
+gave −7.5 nC, although the flip efficiencies agreed within half a point. A trace of the model beside the
+transistor window showed the flip starting 374 us after the zero crossing instead of 195 us. The diode
+held |v_peh| one drop above vrec (23.3 mV at slow_cold) and turned on at one offset above it (16.1 mV),
+so a diode that had just turned off at the current's zero turned on again in the next step, and kept
+doing so until the node had fallen 7 mV, about 180 us later. cond fell that much later, the flip started
+late and from a lower V_before, and conduction returned at 1.73 ms instead of 1.66 ms. A diode now turns
+on only while the motional current flows its way. The flip then starts at 184 us, conduction returns at
+1.654 ms, and the net charge is −6.2 nC before the IP's own draw. The runs were the window at slow_cold
+with R_L = 100 kOhm (``signoff sim signoff/solflip.toml window --corner slow_cold --at rl=100e3``) and
+the model on that run's parameters.

@@ -85,8 +85,10 @@ through 1 kOhm with rectified half-sines at 100 Hz, the low node held at
 #. one more period at 1.5 V;
 #. p rising at 0.5 mV/us to 1 V, then at 0.02 mV/us for 3 ms.
 
-rise_p and rise_n each drive a kit buffer. The maximum time step is 50 ns,
-which resolves the output edges; 0.2 us gave the same figures.
+rise_p and rise_n each drive a kit buffer. The maximum time step is 0.2 us.
+It was 50 ns at first, which resolves the output edges, and 0.2 us gave the
+same figures; the step was raised once the blocks were drawn, to keep CI's
+core time.
 
 =================  ==================================================
 Figure             Rule

@@ -31,8 +31,16 @@ Testbench
 ---------
 
 benches/ro.sp feeds the ring from the bias cell and loads clk with the kit
-buffer and 5 fF. It runs 7 ms with a 20 ns maximum step, which is 500 cycles
-down to 72 kHz and resolves a runt of 0.1 us. It first ran 5.5 ms, which gave
+buffer and 5 fF. It runs 7 ms with a 50 ns maximum step, which is 500 cycles
+down to 72 kHz and puts two points in a runt of 0.1 us. The step was 20 ns
+until the blocks were drawn. Over 1 ms at typical, 50 ns took 13 s against
+26 s on one core and moved f_khz from 123.37 to 123.26. At 50 ns the plain
+trapezoidal rule let the buffer's output ring from point to point after an
+edge, and in one fast_hot mismatch sample a single point back at the rail
+read as four runts. The bench therefore uses the damped rule (xmu = 0.4) of
+the whole-IP benches. That sample then reads 0 runts over 950 cycles, and on
+the extracted block at typical over 1.5 ms the current reads 56.41 nA against
+56.22 nA at 20 ns undamped. It first ran 5.5 ms, which gave
 only 443 cycles at the fast-transistor, high-passives crossing (80.8 kHz), so
 the post script refused the run. It prints
 ``f_khz`` (100 cycles after the tenth) and ``i_na`` (ring and bias unit, over
@@ -63,7 +71,7 @@ fast_hot     109.3     96.9 to 112.8   89.2     83.4 to 94.7    598     0
 The fewest cycles in any run are 530 (a fast_hot sample at 96.9 kHz). One
 run takes about 2 min on one core (116 s at slow_cold with two runs
 sharing the machine), so the 33 runs of the three corners cost about an hour
-of core time.
+of core time at the 20 ns step.
 
 At fast_hot the kit buffer draws a further 7.6 nA from its own supply
 (1.2 ms run, nominal).
@@ -108,3 +116,48 @@ Once runts were counted by phase (see the window notes), three of the 30 mismatc
 showed one short phase (0.05 to 0.23 us) near 9.6 us, while the bench's supplies were still ramping and
 the ring was starting. The sequencer is in reset then. The count now starts at 20 us, and the 33 runs of
 that CI read 0 runts from there on.
+
+Layout
+------
+
+``layout/ro.py`` draws the block (see the layout document for the
+floorplan). Frequency and current on the extracted block, with ib from the
+drawn bias cell, over a 1.5 ms run (``signoff sim signoff/ro.toml ro --corner
+CORNER --at ro_span=1.5e-3``, and the same with ``--schematic``, where the
+schematic has no wire estimates any more):
+
+===========  ===========  ===========  ===========  ===========
+Corner       f extracted  f schematic  i extracted  i schematic
+===========  ===========  ===========  ===========  ===========
+typical      107.0 kHz    154.4 kHz    56.2 nA      55.2 nA
+slow_cold    108.4 kHz    168.2 kHz    36.9 nA      36.4 nA
+fast_hot     95.4 kHz     134.0 kHz    98.3 nA      94.8 nA
+===========  ===========  ===========  ===========  ===========
+
+Over 10 fixed-seed mismatch samples at fast_hot the extracted ring runs at
+86.5 to 106.5 kHz.
+
+**Ring nodes slower than estimated.** The schematic's wire estimate was 2 fF
+a ring node, which gave 123 kHz at typical. The first layout put 3.5 to 4.6 fF
+on each node and ran at 99.7 kHz (89.8 kHz at fast_hot). More than half of it
+was coupling to the other ring nodes: a stage's output drop ran 0.34 um from
+its own gate drop through the whole channel, and the next column's gate drop
+faced it from 1.1 um. The output now leaves its drain through a short jog
+halfway to the next column, the channel holds four rows in place of five and
+starts at the switch row, and the Schmitt input sits right after the last
+ring column, so the ring tracks reach 5.0 um in place of 6.4 um. That gave
+2.8 to 3.9 fF and 107 kHz.
+
+**Equal stages.** With the stages in ring order, stages 1 to 4 carry 2.25 fF
+each and r5 5.2 fF, because it runs back over four columns, and the ring
+reaches 112.8 kHz. The columns are therefore ordered 3 4 2 5 1, so every hop
+spans one or two columns, and each ring track is drawn as long as the longest
+one. The extracted delay of every stage, taken against the schematic's, grows
+by a factor of 1.34 to 1.55 (1.27 to 1.48 in ring order, where stage 5 is
+the slowest).
+
+**Narrow dummies.** The first dummies at the ends of the ring were 0.42 um
+strips like the ring devices. The drawer's li tie from the gate pad stops at
+the strip's edge and missed the contacts of so narrow a strip, so the dummies
+were left floating (li.3, met1.6, and LVS counted them as devices). They are
+1 um wide.
