@@ -44,6 +44,11 @@ the estimated wire capacitors of its schematic, so a run with ``--schematic`` no
      - 10481
      - 123
      - signoff/bias.toml: bias_startup
+   * - pkd
+     - 110.9 × 91.7
+     - 10174
+     - 739
+     - signoff/pkd.toml: pkd_peak_lag
    * - ro
      - 43.1 × 26.7
      - 1150
@@ -239,3 +244,56 @@ fast_hot, against 154.4, 168.2 and 134.0 kHz on the schematic without wiring and
 typical with the old estimates (``signoff sim signoff/ro.toml ro --corner CORNER --at ro_span=1.5e-3``).
 It stays inside the 80 to 200 kHz row, and ten mismatch samples at fast_hot give 86.5 to 106.5 kHz. A
 flip of 36 cycles takes about 336 us at typical instead of 288 us. The ring was not resized for it.
+
+Peak detector
+-------------
+
+.. image:: pkd_layout.png
+   :width: 600
+
+``layout/pkd.py`` draws one side (pkd_side) with its spines toward the middle and places it twice, the
+second copy mirrored about a vertical axis, so the two sides match by construction. Each side also holds
+one of the top cell's two bias diodes. The shared nets run straight across the axis, where p and n cross
+over, one in metal 1 and the other in metal 3. From the bottom up, in each side:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Devices
+     - Notes
+   * - 0
+     - xmk2, xmt with xmb1 (xmb2 in the mirror)
+     - the l = 20 and l = 8 sinks on the bn line
+   * - 1
+     - xm7, xm8, xm9, xm10
+     - mirrors onto o and d
+   * - 2
+     - xm2, xmoh; xm3 to xm6 side by side; xmi2p; xmi2n
+     - low-Vt loads in one well at vrec
+   * - 3
+     - xmi1s, xmk1, xmks, xmi1n; xmi1p
+     - xmk1 and xmks with their gates below
+   * - 4
+     - xmry, xmrh, xm1; a dummy, xm13a, xm13b, xm11, xm12, xm13c, xm13d, a dummy
+     - charger and copies on one 2 um gate
+   * - top
+     - xch, a 44 by 44 um MIM
+     - h on the metal 4 top plate
+
+The charger xm12 sits between the diode xm11 and the four copies, so the copies' centroid falls between
+xm11 and xm12, and a linear gradient cancels between the copy and the charger, whose ratio sets the
+threshold. h stays in the one channel under the MIM, on the top track beside vss. Its 178 fF of wiring
+is almost all the MIM's top-plate fringe to its own bottom plate at vss; its coupling to hold and n is
+under 0.5 fF each. The sense node r stays in the channel below the charger row, because every fF on it
+delays the fall of rise by about 1.6 us at slow_cold: the first floorplan ran r through five channels
+(18 fF) and moved the slow_cold lag to +92 us against the +100 us limit. r now carries 6.0 fF, and the
+other internal nets 6 to 23 fF. The cell is mostly the two MIM capacitors.
+
+The short bench of ``signoff/pkd.toml`` (``benches/pkd_peak.sp``) runs one half-sine on each node and
+prints the lag of the fall of rise behind the peak: +17.8, +63.9 and −48.1 us at typical, slow_cold and
+fast_hot on the extracted block, against −1.6, +35.8 and −61.5 us on the schematic without wiring
+(``signoff sim signoff/pkd.toml pkd_peak --corner CORNER``, with and without ``--schematic``). After the
+peak at fast_hot, h creeps up by 2.6e-3 mV/us on the extraction, far below the 0.11 mV/us at which a
+falling piezo node would be missed.
+

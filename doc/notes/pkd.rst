@@ -174,3 +174,60 @@ expression 1 - 1, so node codes are 1 for p, 2 for n and 0 for hold.
 **Probe currents.** Zero-volt sources added in series with the charger and
 the sink gave point values off by up to nA under the trapezoidal method, so
 device currents (``@m...[id]``) were used while sizing.
+
+Layout
+------
+
+``layout/pkd.py`` draws one pkd_side with its spines toward the middle and
+places it twice, the second copy mirrored about a vertical axis, so xsp and
+xsn are exact mirror images. Each side also holds one of the top cell's two
+bias diodes (xmb1, xmb2), drawn as a second finger beside its tail xmt. The
+cell is then flattened. The shared nets (vss, ib, vrec, hold) run straight
+across the axis, and p and n cross over there, one in metal 1 and the other
+in metal 3. netgen flattens pkd_side and matches 72 devices after merging.
+
+The short testbench ``benches/pkd_peak.sp`` feeds one 1.5 V half-sine (vdd
+at slow_cold) on p and then one on n, after a 100 us reset, and prints the
+fall of each rise output less the peak of its node. ``signoff/pkd.toml``
+bounds the one nearer a limit like pkd_lag (-300 to +100 us), and the deck
+also prints the edge count (extra_edges, 0 at every corner). A corner takes
+40 to 65 s.
+
+=========  =========  =========
+Corner     extracted  schematic
+=========  =========  =========
+typical    +17.8 us   -1.6 us
+slow_cold  +63.9 us   +35.8 us
+fast_hot   -48.1 us   -61.5 us
+=========  =========  =========
+
+After the peak h holds within 5 mV until the other node resets it. It creeps
+up rather than down, by 2.6e-3 mV/us at fast_hot and 2e-4 mV/us at
+slow_cold, both from the extracted block.
+
+Design notes
+~~~~~~~~~~~~
+
+**Wiring on r.** The first floorplan ran r through five channels and a
+full-height spine, 18 fF where the schematic had estimated 2 fF, and the
+slow_cold lag moved from +36 to +92 us. Capacitors added to the schematic one
+net at a time showed why. r sets the fall of rise at about 1.6 us per fF at
+slow_cold, while d, o and c together cost about 0.13 us per fF. r now stays
+in one channel. The copies drop r from the charger row, and the sink xmk1 and
+the switch xmks are drawn with their gates below (a new drawer method,
+``fingers_flipped``), so that their r terminals rise into the same channel
+as the buffer gates. The r track also lies at the bottom of that channel,
+with a single neighbour. r carries 6.0 fF and the lag is +64 us.
+
+**Ties.** NMOS rows about 45 um wide with a tie at each end broke LU.2 in
+Magic. Each row now has a tie in the middle as well, which split the 40 um
+xmk pair into xmk1 and xmk2. A second well tie in row 2 was at first left
+out of the well, which broke diff/tap.10.
+
+**Vias of one net 0.32 to 0.40 um apart.** The drawer bridges two drops of
+the same net only when they are less than 0.32 um apart. At 0.32 to 0.40 um
+it places two vias whose metal 1 stubs stand 0.06 um apart (m1.2). The
+devices were moved apart.
+
+**End of a track.** A via at the very end of a metal 2 extension had
+0.075 um of enclosure (m2.5). The extensions now run 0.3 um past the via.
