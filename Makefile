@@ -68,7 +68,7 @@ MODEL_RUN := build/signoff/solflip.sim.model/spec/model/typical
 sweeps: all
 	signoff sim $(CONFIG) model --corner typical
 	python3 tools/sweeps.py $(MODEL_RUN)/model.params doc \
-		--source "signoff sim $(CONFIG) model --corner typical (block runs with the extracted active diode)"
+		--source "signoff sim $(CONFIG) model --corner typical (block runs with the drawn blocks extracted)"
 
 # datasheet plots and results table from the last whole sign-off run; RUN names that run in the datasheet
 plots:

@@ -50,8 +50,9 @@ the model's steady state), drawn by `tools/plots.py`.
 
 ## Specification and results
 
-Each row below is a row of the sign-off configuration. The transistor benches simulate the drawn
-active diode as Magic's extraction (capacitance only) and every other block as its schematic. The model
+Each row below is a row of a sign-off configuration. The transistor benches simulate the five drawn
+blocks (ad, reg, bias, pkd, ro) as Magic's extraction (capacitance only), and the switch bank and the
+NMOS pair as their schematics. The model
 rows run the real-number model with parameters from block runs at the same corner (doc/model.rst). The
 sequencer rows are its own Icarus bench, in RTL and in kit cells, and the stock OpenROAD flow.
 
@@ -126,10 +127,18 @@ to C_L. Against the load, SSHC keeps vrec at the shunt's 1.5 V down to 100 kOhm,
 25.6 uW into the vrec node throughout. Switch-only cannot hold 1.5 V below about 200 kOhm, and vrec falls
 to 1.46 V at 150 kOhm and 1.34 V at 100 kOhm, where it delivers more only because the lower vrec suits it.
 
-Quiescent power of the idle IP over the three corners, from Run A's quiescent bench (transistors, the
-sequencer as kit cells, active diode extracted):
+The quiescent figures hold with vrec below the regulator's knee, so that the shunt is off. That is the
+state of an IP with no excitation, where vrec sags under 2 × vref, and the quiescent bench holds it by
+setting vref 30 mV above half of vrec. At the knee the shunt alone can draw microamperes, as the curve
+below shows. Quiescent power of the idle IP over the three corners, from Run A's quiescent bench
+(transistors, the sequencer as kit cells, active diode extracted):
 
 ![Quiescent power over corners](quiescent_corners.png)
+
+The regulator's draw against a forced vrec with vref = 0.75 V, at each corner, from the regulator
+bench's second sweep on the extracted block (divider and OTA included, about 30 nA below the knee):
+
+![Regulator current against vrec](shunt_current.png)
 
 ## Known issues
 
