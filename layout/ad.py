@@ -1,8 +1,8 @@
 #!/usr/bin/env python3
 """Solflip active diode layout: places the devices of cells/ad.spice and draws its wires, writing a GDS."""
-import argparse
 
-from devices import SD, TRACK_PITCH, WELL, Drawing, pins_of, tracks_and_spines, write
+import devices
+from devices import SD, TRACK_PITCH, WELL, Drawing, pins_of, tracks_and_spines
 
 
 def draw():
@@ -124,17 +124,10 @@ def draw():
                       x_rows - 0.6)
 
     # ports on met2
-    for net, tracks in [("vss", tracks1), ("ib", tracks1), ("cond", tracks1), ("hold", tracks2),
-                        ("in", tracks4), ("out", tracks4)]:
-        d.label(net, d.track_start[(net, tracks[net])] + 0.3, tracks[net])
+    devices.label_tracks(d, [("vss", tracks1), ("ib", tracks1), ("cond", tracks1), ("hold", tracks2),
+                             ("in", tracks4), ("out", tracks4)])
     return d
 
 
-def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("gds")
-    write(draw(), parser.parse_args().gds)
-
-
 if __name__ == "__main__":
-    main()
+    devices.main(draw)

@@ -1,8 +1,8 @@
 #!/usr/bin/env python3
 """Solflip bias layout: places the devices of cells/bias.spice and draws its wires, writing a GDS."""
-import argparse
 
-from devices import SD, TRACK_PITCH, Drawing, pins_of, tracks_and_spines, write
+import devices
+from devices import SD, TRACK_PITCH, Drawing, pins_of, tracks_and_spines
 
 
 def draw():
@@ -118,17 +118,10 @@ def draw():
     tracks_and_spines(d, channels, ["vss", "ng", "pg"], x_rows - 0.6)
 
     # ports on met2
-    for net, tracks in [("vss", tracks0), ("vrec", tracks1), ("ib_adp", tracks2), ("ib_adn", tracks2),
-                        ("ib_ro", tracks2), ("ib_reg", tracks2), ("ib_pk", tracks2)]:
-        d.label(net, d.track_start[(net, tracks[net])] + 0.3, tracks[net])
+    devices.label_tracks(d, [("vss", tracks0), ("vrec", tracks1), ("ib_adp", tracks2), ("ib_adn", tracks2),
+                             ("ib_ro", tracks2), ("ib_reg", tracks2), ("ib_pk", tracks2)])
     return d
 
 
-def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("gds")
-    write(draw(), parser.parse_args().gds)
-
-
 if __name__ == "__main__":
-    main()
+    devices.main(draw)

@@ -1,5 +1,6 @@
 """Solflip device drawer: shapes, contacts, ties, devices and straight metal 2 tracks in gdstk, shared by the
 block scripts in layout/."""
+import argparse
 import math
 import pathlib
 
@@ -102,21 +103,25 @@ class Drawing:
         self.pin(xc, y0 + CONTACT / 2, direction, net, owner)
 
     # devices
-    def fingers(self, name, x, y, w, l, nets, gate, kind, lvt=False):
-        """Vertical poly fingers, w each; nets names the nf + 1 columns. Columns drop, the gate rises."""
+    def fingers(self, name, x, y, w, l, nets, gate, kind, lvt=False, flipped=False):
+        """Vertical poly fingers, w each; nets names the nf + 1 columns. Columns drop and the gate rises, or
+        the other way round when flipped, with the gate bar below the diffusion."""
         nf = len(nets) - 1
         width = (nf + 1) * SD + nf * l
         self.rect("diff", x, y, x + width, y + w)
         self.diffs[kind].append((x, y, x + width, y + w))
         for i, net in enumerate(nets):
             cx = x + i * (SD + l)
-            self.column(cx, cx + SD, y, y + w, net, "down", name)
-        bar = y + w + 0.22
+            self.column(cx, cx + SD, y, y + w, net, "up" if flipped else "down", name)
+        bar = y - 0.22 - 0.33 if flipped else y + w + 0.22
         for i in range(nf):
             fx = x + SD + i * (SD + l)
-            self.rect("poly", fx, y - ENDCAP, fx + l, bar + 0.33)
+            if flipped:
+                self.rect("poly", fx, bar, fx + l, y + w + ENDCAP)
+            else:
+                self.rect("poly", fx, y - ENDCAP, fx + l, bar + 0.33)
         self.rect("poly", x + SD, bar, x + width - SD, bar + 0.33)
-        self.poly_contact(snap(x + width / 2), bar + 0.08, gate, "up", name)
+        self.poly_contact(snap(x + width / 2), bar + 0.08, gate, "down" if flipped else "up", name)
         if lvt:
             self.rect("lvtn", x - LVT, y - LVT, x + width + LVT, y + w + LVT)
         return x + width
@@ -238,25 +243,6 @@ class Drawing:
         self.pin(top_x, top_y - PAD / 2, "down", top, name)
         return y - CAPM_FAR - PAD
 
-    def fingers_flipped(self, name, x, y, w, l, nets, gate, kind, lvt=False):
-        """fingers() upside down: the gate bar and contact lie below the diffusion and drop, the columns rise."""
-        nf = len(nets) - 1
-        width = (nf + 1) * SD + nf * l
-        self.rect("diff", x, y, x + width, y + w)
-        self.diffs[kind].append((x, y, x + width, y + w))
-        for i, net in enumerate(nets):
-            cx = x + i * (SD + l)
-            self.column(cx, cx + SD, y, y + w, net, "up", name)
-        bar = y - 0.22 - 0.33
-        for i in range(nf):
-            fx = x + SD + i * (SD + l)
-            self.rect("poly", fx, bar, fx + l, y + w + ENDCAP)
-        self.rect("poly", x + SD, bar, x + width - SD, bar + 0.33)
-        self.poly_contact(snap(x + width / 2), bar + 0.08, gate, "down", name)
-        if lvt:
-            self.rect("lvtn", x - LVT, y - LVT, x + width + LVT, y + w + LVT)
-        return x + width
-
     # wiring
     def channel(self, y, nets, rising, falling):
         """Horizontal met2 tracks for nets from y up; rising pins come from the row below, falling from above."""
@@ -342,3 +328,16 @@ def write(drawing, path):
     library.add(drawing.cell)
     pathlib.Path(path).parent.mkdir(parents=True, exist_ok=True)
     library.write_gds(path)
+
+
+def label_tracks(drawing, ports):
+    """A port label 0.3 um into the left end of its net's track, for each (net, that channel's tracks)."""
+    for net, tracks in ports:
+        drawing.label(net, drawing.track_start[(net, tracks[net])] + 0.3, tracks[net])
+
+
+def main(draw):
+    """A block script's command line: the GDS to write."""
+    parser = argparse.ArgumentParser()
+    parser.add_argument("gds")
+    write(draw(), parser.parse_args().gds)

@@ -1,11 +1,11 @@
 #!/usr/bin/env python3
 """Solflip peak detector layout: places the devices of cells/pkd.spice and draws its wires, writing a GDS."""
-import argparse
 import math
 
 import gdstk
 
-from devices import SD, TRACK_PITCH, Drawing, pins_of, snap, tracks_and_spines, write
+import devices
+from devices import SD, TRACK_PITCH, Drawing, pins_of, snap, tracks_and_spines
 
 GAP = 1.0
 TAP_GAP = 0.8
@@ -38,8 +38,7 @@ def place_row(d, right, y, items, tap_height):
             placed[owner] = (x, x + 0.41)
         elif item[0] in ("fingers", "flipped"):
             _, name, w, l, nets, gate, kind, lvt = item
-            draw = d.fingers if item[0] == "fingers" else d.fingers_flipped
-            draw(name, x, y, w, l, nets, gate, kind, lvt)
+            d.fingers(name, x, y, w, l, nets, gate, kind, lvt, flipped=item[0] == "flipped")
             placed[name] = (x, x + span(item))
         x += span(item)
     return placed
@@ -264,11 +263,5 @@ def draw():
     return d
 
 
-def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("gds")
-    write(draw(), parser.parse_args().gds)
-
-
 if __name__ == "__main__":
-    main()
+    devices.main(draw)

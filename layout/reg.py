@@ -1,8 +1,8 @@
 #!/usr/bin/env python3
 """Solflip shunt regulator layout: places the devices of cells/reg.spice and draws its wires, writing a GDS."""
-import argparse
 
-from devices import SD, TRACK_PITCH, WELL, Drawing, pins_of, tracks_and_spines, write
+import devices
+from devices import SD, TRACK_PITCH, WELL, Drawing, pins_of, tracks_and_spines
 
 
 def draw():
@@ -111,11 +111,5 @@ def draw():
     return d
 
 
-def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("gds")
-    write(draw(), parser.parse_args().gds)
-
-
 if __name__ == "__main__":
-    main()
+    devices.main(draw)

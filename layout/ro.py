@@ -1,8 +1,8 @@
 #!/usr/bin/env python3
 """Solflip ring oscillator layout: places the devices of cells/ro.spice and draws its wires, writing a GDS."""
-import argparse
 
-from devices import SD, TRACK_PITCH, Drawing, pins_of, tracks_and_spines, write
+import devices
+from devices import SD, TRACK_PITCH, Drawing, pins_of, tracks_and_spines
 
 SPINES = ["vss", "pb", "vrec"]
 # ring stages by column: every hop spans one or two columns
@@ -213,16 +213,9 @@ def draw():
     tracks_and_spines(d, channels, SPINES, x_rows - 0.6)
 
     # ports on met2
-    for net, tracks in [("vss", tracks0), ("ib", tracks_a), ("clk", tracks_b), ("vrec", tracks_d)]:
-        d.label(net, d.track_start[(net, tracks[net])] + 0.3, tracks[net])
+    devices.label_tracks(d, [("vss", tracks0), ("ib", tracks_a), ("clk", tracks_b), ("vrec", tracks_d)])
     return d
 
 
-def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("gds")
-    write(draw(), parser.parse_args().gds)
-
-
 if __name__ == "__main__":
-    main()
+    devices.main(draw)
