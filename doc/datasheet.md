@@ -114,8 +114,8 @@ Figures of Run A, CI's `signoff run` of both configurations in a fresh clone of 
 ## Curves
 
 Net power into C_L on the model at typical, with vrec held (left) and with vrec floating on C_L, R_L and
-the shunt regulator (right), from `make sweeps` on commit 0aaf365's model with the block runs of
-`signoff sim signoff/solflip.toml model --corner typical`. The table behind both, failed runs included
+the shunt regulator (right), from `make sweeps` on commit 24ea6dc's model with the block runs of
+`signoff sim signoff/solflip.toml model --corner typical` (the drawn blocks extracted). The table behind both, failed runs included
 (none failed), is in doc/sweeps.md.
 
 ![Power against V_rec](power_vrec.png) ![Power against 1/R_L](power_load.png)
@@ -124,8 +124,8 @@ With vrec held at 1.5 V, SSHC delivers about twice the power of Switch-only. The
 After a short, each half-period's motional charge must first bring C_peh from 0 V to V_rec, while after an
 SSHC flip it starts from about two thirds of V_rec on the right side, and what is left of the swing goes
 to C_L. Against the load, SSHC keeps vrec at the shunt's 1.5 V down to 100 kOhm, with
-25.6 uW into the vrec node throughout. Switch-only cannot hold 1.5 V below about 200 kOhm, and vrec falls
-to 1.46 V at 150 kOhm and 1.34 V at 100 kOhm, where it delivers more only because the lower vrec suits it.
+27.1 uW into the vrec node throughout. Switch-only cannot hold 1.5 V below about 200 kOhm, and vrec falls
+to 1.47 V at 150 kOhm and 1.35 V at 100 kOhm, where it delivers more only because the lower vrec suits it.
 
 The quiescent figures hold with vrec below the regulator's knee, so that the shunt is off. That is the
 state of an IP with no excitation, where vrec sags under 2 × vref, and the quiescent bench holds it by
