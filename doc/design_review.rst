@@ -185,8 +185,8 @@ those figures. The findings and what covers them now:
      - The R_L = 100 kOhm charge row had been eased to stretch
      - The specification's net-charge row holds over the load range
      - medium
-     - Binding again. Four capacitors cannot meet it (finding 2), so it is listed with its figure and its
-       attempts until the eight-capacitor mode
+     - Binding again. Four capacitors cannot meet it (finding 2), and eight would not either (finding 30),
+       so it is listed with its figure and three recorded attempts, recorded out of reach
      - charge_into_cl_slow_loaded, listed in signoff/pending
    * - 17
      - A peak detector reset only by flips would trip at the end of every conduction

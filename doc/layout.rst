@@ -55,8 +55,9 @@ the estimated wire capacitors of its schematic, so a run with ``--schematic`` no
      - 116
      - signoff/ro.toml: ro_frequency
 
-Areas are signoff's ``CELL.area_um2`` and wiring its ``CELL.wiring_fF``, from ``signoff run`` of each
-configuration in the working tree.
+Areas are signoff's ``CELL.area_um2`` and wiring its ``CELL.wiring_fF``, from Run B, CI's ``signoff run``
+of each configuration in a fresh clone of commit beb9960. Together the five blocks take 26,900 um²,
+of which the bias and the peak detector are three quarters.
 
 Active diode
 ------------

@@ -112,7 +112,7 @@ Agreement
 
 The window bench runs the block runs, the model at the corner's vrec, and then the whole IP in
 transistors from the model's state. model_error_pp is the distance between the two flip efficiencies,
-and must be within 2 points at every corner. Run A reads 0.43, 0.47 and 0.46 points at typical,
+and must be within 2 points at every corner. Run B reads 0.15, 0.18 and 0.14 points at typical,
 slow_cold and fast_hot (doc/datasheet.md).
 
 With nearly ideal blocks (1 Ohm loops, no leakage, drop or offset), the capacitors settle at 2/3, 1/2,
@@ -126,7 +126,10 @@ q_cl_nc), and model_charge_error_nc, their distance, must be within 2 nC at ever
 and at 100 kOhm. Until the diode's turn-on took the current's direction, the model read 4.5 nC low at
 slow_cold with R_L = 100 kOhm (doc/notes/model.rst). With the fix, and the same block runs, it reads
 −6.2 nC before the idle draw against the transistors' −7.5 nC, and the flip starts 184 us after the zero
-crossing against the transistors' 195 us.
+crossing against the transistors' 195 us. In Run B, with the drawn blocks extracted, the net charges differ by 0.0002, 1.03
+and 0.06 nC at typical, slow_cold and fast_hot with R_L open, and by 0.04, 0.73 and 0.003 nC at
+100 kOhm. At typical and fast_hot conduction returns after the 2 ms, so there both figures are the IP's
+own draw and the load; slow_cold, where the diode conducts for the last 0.3 ms, is the real test.
 
 Limits
 ------

@@ -69,10 +69,15 @@ def quiescent(folder, output):
 def shunt(folder, output):
     plt = pyplot()
     figure, axis = plt.subplots(figsize=(4.6, 3.2), dpi=110)
-    for corner in CORNERS:
-        curve = folder / "spec" / "regulator" / corner / "shunt.txt"
-        data = waveforms.read(curve, ["v(vrec)", "i(vdut)"])
-        axis.semilogy(data["v(vrec)"], data["i(vdut)"] * 1e6, label=corner)
+    # the regulation rows run mismatch samples only, so every sample's curve is drawn
+    for colour, corner in zip(["tab:blue", "tab:orange", "tab:green"], CORNERS):
+        curves = sorted((folder / "spec" / "regulator").glob(f"{corner}_sample_*/shunt.txt"))
+        if not curves:
+            raise SystemExit(f"plots: no regulator curves at {corner} under {folder}")
+        for index, curve in enumerate(curves):
+            data = waveforms.read(curve, ["v(vrec)", "i(vdut)"])
+            axis.semilogy(data["v(vrec)"], data["i(vdut)"] * 1e6, color=colour, linewidth=0.6, alpha=0.6,
+                          label=f"{corner}, {len(curves)} samples" if index == 0 else None)
     axis.axvline(1.5, color="grey", linestyle=":", linewidth=1)
     axis.set_xlabel("vrec (V), vref = 0.75 V")
     axis.set_ylabel("regulator current (uA)")

@@ -27,6 +27,9 @@ active diode extracted, whole-IP benches on  -7.6       CI run of commit 7487959
 the damped trapezoidal rule
 window preset from the model's steady state  -7.5       ``signoff sim signoff/solflip.toml window
                                                         --corner slow_cold``
+reg, bias, pkd and ro drawn and extracted,   -8.2       Run B, CI's run of commit beb9960
+ad benches on the bias cell, model's diode
+fixed; the drawn ring runs at 109 kHz
 ===========================================  =========  ===========================================
 
 Attempts
