@@ -2,38 +2,36 @@
 
 # Crossings
 
-Each block's short benches at the corners that the specification's ranges allow beyond the three of the sign-off, with the active diode extracted and every other block as its schematic. The limits are the sign-off's. The first table is the sign-off's own verdict, worst corner first; the second gives every corner.
+Each block's short benches at the corners that the specification's ranges allow beyond the three of the sign-off, with the drawn blocks (ad, reg, bias, pkd, ro) extracted and the rest as schematics. The limits are the sign-off's. The first table is the sign-off's own verdict, worst corner first; the second gives every corner.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| ad_falling | at most 80 | -40.511 | us | fast_cold | -78.765 | -40.511 | met on the schematic |
-| ad_reverse | at most 3 | 0.037209 | nC | fast_high_rc | 0.0099796 | 0.037209 | met on the schematic |
-| ad_stability | at least 45 | 73.062 | deg | slow_low_rc | 73.062 | 88.506 | met on the schematic |
-| ro_frequency | at least 80, at most 200 | 80.827 | kHz | fast_high_rc | 80.827 | 171.63 | met on the schematic |
-| ro_runts | at most 0 | 0 |  | slow_hot | 0 | 0 | met on the schematic |
-| regulation | at most 3 | 0.52776 | % | fast_high_rc | 0.39919 | 0.52776 | met on the schematic |
-| regulator_stability | at least 45 | 86.456 | deg | typical_cold | 86.456 | 88.527 | met on the schematic |
-| bias_startup | at most 100 | 4.1836 | us | slow_hot | 3.0784 | 4.1836 | met on the schematic |
-| bias_brownout | at most 100 | 0 | us | slow_hot | 0 | 0 | met on the schematic |
+| ad_falling | at most 80 | -41.508 | us | fast_cold | -79.136 | -41.508 | met on the schematic |
+| ad_reverse | at most 3 | 0.037683 | nC | fast_high_rc | 0.010046 | 0.037683 | met on the schematic |
+| ad_stability | at least 45 | 73.062 | deg | slow_low_rc | 73.062 | 88.506 | met |
+| ro_frequency | at least 80, at most 200 |  | kHz |  |  |  | not measured |
+| ro_runts | at most 0 |  |  |  |  |  | not measured |
+| regulation | at most 3 | 0.65349 | % | fast_high_rc | 0.41168 | 0.65349 | met |
+| regulator_stability | at least 45 | 86.174 | deg | typical_cold | 86.174 | 89.282 | met |
+| bias_startup | at most 100 | 4.7191 | us | slow_hot | 3.5073 | 4.7191 | met |
+| bias_brownout | at most 100 | 0.3 | us | slow_low_rc | 0 | 0.3 | met |
 | loop_resistance | at most 100 | 45.514 | Ohm | slow_hot | 27.804 | 45.514 | met on the schematic |
 | tg_stress | at most 1.95 | 1.9443 | V | fast_cold_high | 1.2432 | 1.9443 | met on the schematic |
-| pkd_current | at most 20 | 14.965 | nA | fast_high_rc | 10.837 | 14.965 | met on the schematic |
-| pkd_lag | at least -300, at most 100 | 17.834 | us | slow_hot | -26.864 | 17.834 | met on the schematic |
+| pkd_current | at most 20 | 15.413 | nA | fast_high_rc | 10.916 | 15.413 | met on the schematic |
+| pkd_lag | at least -300, at most 100 | 36.817 | us | slow_hot | -10.855 | 36.817 | met on the schematic |
 | pkd_spurious | at most 0 | 0 |  | slow_hot | 0 | 0 | met on the schematic |
 
 | Row | slow_hot | fast_cold | slow_low_rc | fast_high_rc | typical_cold | typical_hot | fast_cold_high |
 |---|---|---|---|---|---|---|---|
-| ad_falling | -55.53 | -40.511 | -43.545 | -78.765 |  |  |  |
-| ad_reverse | 0.010338 | 0.0112516 | 0.0099796 | 0.0372092 |  |  |  |
-| ad_stability | 76.6031 | 79.2807 | 73.0619 | 88.5063 |  |  |  |
-| ro_frequency | 171.63 | 164.139 | 168.863 | 80.8273 |  |  |  |
-| ro_runts | 0.0 | 0.0 | 0.0 | 0.0 |  |  |  |
-| regulation | 0.4283293 | 0.4371439 | 0.3991946 | 0.5277603 | 0.4285274 | 0.4480317 |  |
-| regulator_stability | 86.9569 | 87.1854 | 86.7403 | 88.5273 | 86.4558 | 87.7388 |  |
-| bias_startup | 4.18357 | 3.23465 | 4.02432 | 3.07843 |  |  |  |
-| bias_brownout | 0.0 | 0.0 | 0.0 | 0.0 |  |  |  |
-| loop_resistance | 45.5141 | 27.8038 | 40.7426 | 28.3886 |  |  |  |
+| ad_falling | -57.53 | -41.508 | -41.722 | -79.136 |  |  |  |
+| ad_reverse | 0.0100458 | 0.0109322 | 0.010396 | 0.0376829 |  |  |  |
+| ad_stability | 76.6029 | 79.2807 | 73.0619 | 88.5061 |  |  |  |
+| regulation | 0.4667516 | 0.4716599 | 0.4116793 | 0.6534857 | 0.4569023 | 0.5061496 |  |
+| regulator_stability | 87.2294 | 87.0374 | 86.3475 | 89.2818 | 86.1742 | 88.3019 |  |
+| bias_startup | 4.71909 | 3.56467 | 4.65383 | 3.50732 |  |  |  |
+| bias_brownout | 0.0 | 0.0 | 0.3 | 0.0 |  |  |  |
+| loop_resistance | 45.5141 | 27.8038 | 41.3802 | 28.3886 |  |  |  |
 | tg_stress | 1.24321 | 1.24926 | 1.26855 | 1.92748 |  |  | 1.94432 |
-| pkd_current | 11.6455 | 10.8373 | 11.3548 | 14.965 |  |  |  |
-| pkd_lag | 17.8342 | -26.8644 | -17.2476 | 0.313546 |  |  |  |
+| pkd_current | 11.7248 | 10.9163 | 11.4349 | 15.4129 |  |  |  |
+| pkd_lag | 36.8168 | -10.8554 | 1.75119 | 12.6581 |  |  |  |
 | pkd_spurious | 0.0 | 0.0 | 0.0 | 0.0 |  |  |  |

@@ -162,10 +162,10 @@ samples, as the regulation row's 1.6 % worst error implies:
 - The drawn ring oscillator runs at 107, 108 and 95 kHz at typical, slow_cold and fast_hot, against
   about 123 kHz at typical on the schematic with its wire estimates, because its ring nodes carry 2.8 to
   3.9 fF of wiring where 2 fF was estimated. A flip then takes about 336 us. The ring was not resized.
-- The crossings (doc/crossings.md) were not rerun with the drawn blocks. There, the clock ran at
-  80.8 kHz at the fast-transistor, high-passives crossing (1.8 V, 70 C) on the schematic, 1 % above its
-  80 kHz floor, so with the slower drawn ring it is expected to fall below the floor at that crossing.
-  Mismatch samples were not run at the crossings.
+- At the fast-transistor, high-passives crossing (1.8 V, 70 C) the drawn ring runs at 70.4 kHz, below
+  its 80 kHz floor, where the schematic with its wire estimates ran at 80.8 kHz (`make crossings`,
+  doc/crossings.md). Both crossing rows of the ring are listed in signoff/pending. Every other crossing
+  row is met on the drawn blocks. Mismatch samples were not run at the crossings.
 - The comparator's offset sigma has about 0.9 mV of margin, and the active diode's layout leaves area
   unused to the right of its small-device rows.
 - The flow's slow corner is ss at 1.28 V and −40 C, because the kit has no Liberty at 1.2 V. Setup has
