@@ -52,6 +52,12 @@ rmode mode_source mode 1k
 * wire estimates were gone, so r1 is held low for the operating point and released at the start.
 .ic v(xcore.xro.r1)=0
 
+* KLU solver, and a 100 ns maximum step: the bridge puts a breakpoint on every clock edge, so the step
+* only spans the quiet logic between edges. At typical 100 ns read 0.3658 uW against 0.3669 at 20 ns, in
+* 3148 points against 10953, with no edge at any corner; 200 ns read 0.393. Device bypass read 5 % high
+* at fast_hot and stays off.
+.option klu
+
 * power averaged over this span
 .csparam avg_from = 100u
 .csparam avg_to = 200u
@@ -61,7 +67,7 @@ set num_threads=1
 save i(vmeter) v(clk) v(clk_seq) v(vrec_source) i(v.xcore.vsense_reg)
 + v(hold) v(s0) v(s1) v(s2) v(s3) v(s4) v(s5) v(s6) v(s7) v(s8) v(s9) v(s10) v(s11) v(s12) v(s13) v(s14) v(s15) v(s16)
 
-tran 20n $&avg_to 0 20n
+tran 20n $&avg_to 0 100n
 meas tran supply_avg avg i(vmeter) from=$&avg_from to=$&avg_to
 let p_uw = supply_avg * v(vrec_source)[0] * 1e6
 let i_na = supply_avg * 1e9

@@ -19,8 +19,8 @@ xdut clk vr 0 ib ro
 .csparam ro_stop = {ro_span}
 
 * Damped trapezoidal rule: undamped, at the 50 ns step the buffer's output rang from point to point
-* after an edge, and one point back at the rail read as a runt (four in a fast_hot sample).
-.option xmu=0.4
+* after an edge, and one point back at the rail read as a runt (four in a fast_hot sample). KLU solver.
+.option xmu=0.4 klu
 
 * sequencer's clock input
 xbuf clk 0 0 vl vl clkb sky130_fd_sc_hd__buf_1
@@ -32,8 +32,9 @@ set wr_singlescale
 set wr_vecnames
 save clk clkb vr vring#branch vib#branch
 
-* 50 ns puts two points in a runt of 0.1 us, the narrowest seen in the first cut
-tran 10n $&ro_stop 0 50n
+* 100 ns puts 50 points in a period at the 200 kHz ceiling, and the edges take their own steps;
+* at typical it read 107.52 kHz against 107.38 at 50 ns, in half the points (200 ns read 108.14)
+tran 10n $&ro_stop 0 100n
 wrdata ro.txt v(clkb)
 
 let vmid = 0.5*v(vr)[length(v(vr))-1]

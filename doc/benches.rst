@@ -12,7 +12,7 @@ The window is a command bench (``benches/window.py``). It first makes the model'
 corner and runs the model to its steady state with vrec held at the corner's vdd (doc/model.rst). The
 IP's idle draw for the model comes from a light run of the same testbench body with the piezo at rest
 (``benches/idle.sp``, the sequencer in Icarus, 120 to 160 us after en rises at 50 us), because the
-quiescent bench's kit-cell sequencer costs minutes of CPU at its 20 ns step. It reads 212 nA at
+quiescent bench's kit-cell sequencer costs minutes of CPU even at its 100 ns step. It reads 212 nA at
 typical against 254 nA from the quiescent bench with the kit cells over 30 to 70 us, and it prints no
 figure if hold rises in its span. The model bench takes the same run. A row may set rl or vref_level, which reach the deck as parameters. The
 transistor run then starts 0.5 ms before the zero crossing of the motional current, with the transducer,

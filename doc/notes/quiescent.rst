@@ -31,6 +31,13 @@ breakpoint. The core's clk output keeps a kit buffer as its load. With this, and
 no register moves at any corner (edges = 0), and the bench prints the clock at both ends
 (clock_khz, sequencer_clock_khz). The extra buffer adds its own switching current to the figure.
 
+The step was later raised to 100 ns, with the KLU solver, to keep CI's core time. Since every clock edge
+is a breakpoint, the step only spans the quiet logic between edges. At typical 100 ns read 0.3658 uW
+against 0.3669 uW at 20 ns, in 3148 time points against 10953 and 234 s of CPU against 724 s; at fast_hot
+and slow_cold it read 0.681 and 0.215 uW, with no edge at any corner (each run alone, outside CI, on the
+drawn blocks). 200 ns read 0.393 uW at typical and was not taken. Device bypass read 0.706 uW at fast_hot
+against 0.681, so this bench runs without it.
+
 =========  ======  ==========
 Corner     edges   p_uw
 =========  ======  ==========

@@ -31,9 +31,16 @@ Testbench
 ---------
 
 benches/ro.sp feeds the ring from the bias cell and loads clk with the kit
-buffer and 5 fF. It runs 7 ms with a 50 ns maximum step, which is 500 cycles
-down to 72 kHz and puts two points in a runt of 0.1 us. The step was 20 ns
-until the blocks were drawn. Over 1 ms at typical, 50 ns took 13 s against
+buffer and 5 fF. It runs 7 ms, which is 500 cycles down to 72 kHz, with a
+100 ns maximum step and the KLU solver. The step was 20 ns until the blocks
+were drawn and 50 ns until CI's core time had to come down: at typical on the
+extracted ring, 100 ns read 107.52 kHz against 107.38 kHz at 50 ns, 0 runts
+over 748 cycles, and took 49 s of CPU against 85 s; 200 ns read 108.14 kHz.
+The edges still take the integrator's own short steps, and the maximum step
+only spaces the points on the slow ramps between them. With KLU and device
+bypass the run took 38 s, but the bench takes KLU alone, because bypass
+stalled the bias cell's start-up in the start-up bench (doc/notes/window.rst).
+Over 1 ms at typical, 50 ns took 13 s against
 26 s on one core and moved f_khz from 123.37 to 123.26. At 50 ns the plain
 trapezoidal rule let the buffer's output ring from point to point after an
 edge, and in one fast_hot mismatch sample a single point back at the rail

@@ -62,3 +62,23 @@ The runt count had missed them. It counted rising-edge intervals under a quarter
 and an extra pulse early in the low phase splits the period into two long parts (4.5 and 3.8 us). The
 count now takes every phase between successive crossings of mid-rail, rising or falling, and a phase
 under a quarter of the median is a runt. A pytest case plants the pulse that the window showed.
+
+Solver settings for CI's core time
+----------------------------------
+
+A window run costs about 500 Newton iterations a clock cycle, so its time follows the cycles simulated,
+not the maximum step: at typical 0.5 us took 476 s of CPU against 464 s at 0.1 us, with half the points
+and two and a half times the rejected ones. The step stays at 0.1 us. The whole-IP netlist has 3273
+equations, and 70 % of the time went into evaluating the transistors. Device bypass (a transistor whose
+terminals moved less than the tolerances keeps its last evaluation) and the KLU solver cut the run at
+typical to 282 s and then 228 s (each alone, outside CI, on the drawn blocks), with flip_eff_pct 67.39
+against 67.39, q_cl_nc −0.426 against −0.428 and q_rev_nc 0.0253 against 0.0256.
+
+Bypass was first set for every bench of signoff/solflip.toml, and three block benches went wrong: the
+lone bias cell took 134 to 300 us to start instead of 1 to 8 us (bias_startup), the peak detector gave two
+spurious edges at typical, and the regulator's loop found no unity-gain point. Near zero current a
+transistor's change stays under the tolerances, so bypass holds a start-up circuit where it is. The
+option is therefore set in benches/whole_ip.inc alone (window, start and the idle run), where the seven
+windows of a whole sign-off run read within 0.15 nC and 0.02 points of Run B, the first flip of the start
+bench within 10 us, and the idle draw 213.72 nA against 213.78 nA. The quiescent and ro benches take KLU
+without bypass: with bypass the quiescent power read 0.706 uW at fast_hot against 0.681 uW.
