@@ -10,8 +10,8 @@
 * into full-swing runts that the sequencer took as clock edges. Gear is no option with d_cosim.
 * Device bypass and the KLU solver: a transistor whose terminals moved less than the tolerances keeps
 * its last evaluation, and most of the core's transistors stand idle between flips. Together they cut the
-* window at typical from 464 s to 228 s of CPU, with every figure of the seven windows within 0.15 nC and
-* 0.02 points of the plain solver. Bypass stays out of the block benches: it stalled the lone bias
+* window at typical from 464 s to 228 s of CPU, with every figure of the seven windows within 0.17 nC and
+* 0.01 points of the plain solver. Bypass stays out of the block benches: it stalled the lone bias
 * cell's start-up.
 .option xmu=0.4 bypass=1 klu
 

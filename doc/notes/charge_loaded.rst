@@ -30,6 +30,7 @@ window preset from the model's steady state  -7.5       ``signoff sim signoff/so
 reg, bias, pkd and ro drawn and extracted,   -8.2       Run B, CI's run of commit beb9960
 ad benches on the bias cell, model's diode
 fixed; the drawn ring runs at 109 kHz
+whole-IP benches with device bypass and KLU  -8.4       Run E, CI's run of commit 1de2064
 ===========================================  =========  ===========================================
 
 Attempts

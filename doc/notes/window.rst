@@ -78,7 +78,8 @@ Bypass was first set for every bench of signoff/solflip.toml, and three block be
 lone bias cell took 134 to 300 us to start instead of 1 to 8 us (bias_startup), the peak detector gave two
 spurious edges at typical, and the regulator's loop found no unity-gain point. Near zero current a
 transistor's change stays under the tolerances, so bypass holds a start-up circuit where it is. The
-option is therefore set in benches/whole_ip.inc alone (window, start and the idle run), where the seven
-windows of a whole sign-off run read within 0.15 nC and 0.02 points of Run B, the first flip of the start
-bench within 10 us, and the idle draw 213.72 nA against 213.78 nA. The quiescent and ro benches take KLU
+option is therefore set in benches/whole_ip.inc alone (window, start and the idle run). In Run E, CI's
+run on commit 1de2064, the seven windows read within 0.17 nC and 0.01 points of Run B, the start bench's
+first flip within 10 us, and the idle draw at typical 213.72 nA against 213.78 nA without bypass. The
+largest move is the loaded charge at slow_cold, from −8.19 to −8.35 nC, which is the pending row. The quiescent and ro benches take KLU
 without bypass: with bypass the quiescent power read 0.706 uW at fast_hot against 0.681 uW.
