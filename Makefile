@@ -29,7 +29,7 @@ build/synth/sequencer.spice: build/synth/sequencer.json tools/sequencer_netlist.
 	python3 tools/sequencer_netlist.py $< $@
 
 # drawn cells; the GDS is built, never committed
-DRAWN := ad reg bias pkd ro
+DRAWN := ad reg bias pkd ro tg tgboost nvc
 layout: $(DRAWN:%=build/gds/%.gds)
 
 build/gds/%.gds: layout/%.py layout/devices.py

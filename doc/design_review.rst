@@ -340,9 +340,10 @@ independent calculation.
      - The switch stress bench closes the ka switch with its lower terminal at 0 V only
      - In steady state the lower terminal sits at 1/6 to 2/3 of V_before when the switch closes
      - low
-     - Not mended here. It is mended with the switch bank's layout, where tg_stress loops over the
-       steady-state levels and the driver's overshoot is reduced or its cause written down
-     - tg_stress, with the switch bank
+     - tg_stress loops over 0, 1/6, 1/3, 1/2 and 2/3 of vdd + 20 mV. The driver's 1.944 V was the
+       trapezoidal rule ringing at en's edges; with Gear the worst is 1.864 V (fast_hot, ent against
+       xoff) and 1.862 V at ff, 0 C, 1.8 V, the switch side 1.855 V (doc/notes/tg.rst)
+     - tg_stress, tg_stress_drawn
    * - 34
      - A bias start-up that fires once might leave the core dead after a shallow dip
      - Dips to 0.3 to 1.1 V for 0.6 ms all recovered; no fault was found
@@ -365,3 +366,43 @@ independent calculation.
      - The main job's exit status comes from the window's own figures at typical, and it ends with a short
        summary of the flip, the sequence, the net charge and the waveform file
      - README's first command on a clean clone
+   * - 37
+     - The whole sign-off run cost 407 to 489 minutes of core time, against 180
+     - A window run costs about 500 Newton iterations a clock cycle, the ro bench spent its time on a
+       50 ns step and the quiescent bench on a 20 ns step
+     - high
+     - Device bypass and KLU in the whole-IP benches, KLU and a 100 ns step in the quiescent and ro
+       benches, each compared with the plain solver (doc/notes/window.rst). Bypass stalled the lone bias
+       start-up and stays out of the block benches
+     - CI's core time line: 121.9 minutes in Run E
+   * - 38
+     - The switch stress figure was partly the integrator's
+     - Under the trapezoidal rule en and enb rang from point to point after each edge of en, which read
+       as 60 mV of gate stress (1.944 V at ff, 0 C, 1.8 V) at any step size
+     - medium
+     - tg_stress integrates with Gear, and the worst is 1.864 V (doc/notes/tg.rst)
+     - tg_stress, tg_stress_drawn
+   * - 39
+     - A drawn switch's ent coupled to its neighbours
+     - tgboost's first floorplan ran ent between enb and xoff (15.7 fF), which pulled ent 0.19 V below
+       vss when en rose: 1.993 V of gate stress at fast_hot
+     - high
+     - ent's spine and tracks sit beside quiet nets: 1.854 V on the extracted block
+     - tg_stress_drawn
+   * - 40
+     - Extracted switches read gmin as leakage
+     - The extraction gives one device a finger, and ngspice's 1e-12 S across each junction added 1.2 to
+       1.8 pA a finger, ten times the plain switch's channel leakage at slow_cold
+     - low
+     - The switch bench sets gmin to 1e-15 S. The loops bench keeps the default: its leakage reads
+       0.026 nA at slow_cold against 0.009 nA on the schematic, which moves no flying capacitor by a
+       millivolt between flips
+     - tg_off_leakage; loops
+   * - 41
+     - The switches' diffusion contacts are simulated nowhere
+     - 29 licons a column at 185 Ohm add about 3.0 Ohm to a bootstrapped switch and 1.6 Ohm to a plain
+       one; the kit's model and the capacitance-only extraction both leave them out
+     - medium
+     - Counted with the drawn metal in doc/layout.rst: 7.1 to 7.4 Ohm a loop before the macro's straps
+       and pins, under the loops bench's 10 Ohm stand-in, which stays until the macro is drawn
+     - loop_resistance_slow; doc/layout.rst

@@ -1,8 +1,9 @@
 Layouts
 =======
 
-Five leaf blocks are drawn: the active diode (ad), the shunt regulator (reg), the bias, the peak detector
-(pkd) and the ring oscillator (ro). Each has one short gdstk script in ``layout/`` that places the
+Every analog leaf block is drawn: the active diode (ad), the shunt regulator (reg), the bias, the peak
+detector (pkd), the ring oscillator (ro), the plain and the bootstrapped flip switch (tg, tgboost) and the
+NMOS pair (nvc). Each has one short gdstk script in ``layout/`` that places the
 block's devices by hand and writes ``build/gds/CELL.gds`` (``make layout``). The GDS files are built,
 never committed. ``make layout-png`` renders each one to ``doc/CELL_layout.png`` with KLayout and the
 kit's layer properties (``layout/png.py``).
@@ -54,10 +55,27 @@ the estimated wire capacitors of its schematic, so a run with ``--schematic`` no
      - 1150
      - 116
      - signoff/ro.toml: ro_frequency
+   * - tg
+     - 25.8 × 17.4
+     - 448
+     - 105
+     - signoff/tg.toml: tg_on_resistance, tg_off_leakage
+   * - tgboost
+     - 39.7 × 53.9
+     - 2143
+     - 426
+     - signoff/tgboost.toml: tg_stress_drawn
+   * - nvc
+     - 13.0 × 15.1
+     - 196
+     - 61
+     - signoff/nvc.toml: nvc_clamp_resistance
 
 Areas are signoff's ``CELL.area_um2`` and wiring its ``CELL.wiring_fF``, from Run B, CI's ``signoff run``
-of each configuration in a fresh clone of commit beb9960. Together the five blocks take 26,900 um²,
-of which the bias and the peak detector are three quarters.
+of each configuration in a fresh clone of commit beb9960, for the first five, and from ``signoff run``
+of the switches' own configurations on the working tree for tg, tgboost and nvc. The five blocks of the
+core take 26,900 um², of which the bias and the peak detector are three quarters. The switch bank's seven
+plain and eight bootstrapped switches take 20,300 um², and the NMOS pair 196 um².
 
 Active diode
 ------------
@@ -298,3 +316,202 @@ fast_hot on the extracted block, against −1.6, +35.8 and −61.5 us on the sch
 peak at fast_hot, h creeps up by 2.6e-3 mV/us on the extraction, far below the 0.11 mV/us at which a
 falling piezo node would be missed.
 
+
+Plain switch
+------------
+
+.. image:: tg_layout.png
+   :width: 450
+
+From the bottom up:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Devices
+     - Notes
+   * - 1
+     - b strap
+     - metal 1, 2 and 3, 3 um high over the full width, joined by via arrays
+   * - 2
+     - xmn, 16 fingers of 10/0.15 um; substrate tie; well tie and xmp, 4 fingers of 10/0.35 um; the
+       driver's channel (vss, vrec, ent, enb), xdp1, xdp2, a substrate tie, xdn2, xdn1 and a channel
+       (en, enb)
+     - xmp, xdp1 and xdp2 share one well at vrec; both gate bars end in a pad on the right
+   * - 3
+     - a strap
+     - as b
+
+The switch columns alternate between a and b. Each a column rises across the gate bar into the a strap
+and each b column drops into the b strap, so the current goes straight from the channel into a band. The
+NMOS columns are 0.32 um of metal 1 and metal 2 with a via every 0.32 um. The PMOS columns are metal 1
+only, since the PMOS carries almost nothing near 0 V, and the driver's tracks run over them to the NMOS
+gate pad and the ties. a and b are labelled at the left end of their straps, en, vss and vrec at the
+right edge, and the straps run the full width, so the macro can tap them at either end.
+
+The cell is 25.8 by 17.4 um, 448 um² (``tg.area_um2``). Magic extracts 105 fF of wiring
+(``tg.wiring_fF``): 66 fF on a and 61 fF on b, of which 48 fF lies between the straps and the
+interleaved columns, and 13.6 fF on ent. The extraction has one device a finger, so the bench of
+``signoff/tg.toml`` (``benches/tg_switch.sp``) sets gmin to 1e-15 S: ngspice puts gmin across every
+junction, and at the default 1e-12 S the fingers added 1.2 to 1.8 pA each, ten times the channel's
+leakage at slow_cold. The bench reads 5.57, 8.47 and 5.21 Ohm of on-resistance near 0 V at typical,
+slow_cold and fast_hot on the extracted block (5.57, 8.45 and 5.21 Ohm on the schematic), under the kb
+switch's 10 Ohm, and 0.0096, 0.0009 and 0.165 nA of off-leakage (0.0096, 0.0009 and 0.158 nA), under
+1 nA (``signoff sim signoff/tg.toml tg_switch``, with and without ``--schematic``, outside CI).
+
+Bootstrapped switch
+-------------------
+
+.. image:: tgboost_layout.png
+   :width: 450
+
+From the bottom up:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Devices
+     - Notes
+   * - 1
+     - xdn1, xdn2, xdc, xdn3, xdn4, xdx and xmxo between two substrate ties; xmgo; xmtc and xmtg
+     - xmgo, xmtc and xmtg under one thick-oxide marker; xmtc and xmtg in their own n-well at t
+   * - 2
+     - xmba and xmbb (one 20 um gate over two 0.5 um strips), xmsa, xmsb, xmsy, xmn (8 fingers of 10 um)
+     - an isolated p-well at x, tapped on each side of xmn, over a deep n-well at vrec inside an n-well
+       ring
+   * - 3
+     - xdp1 to xdp4
+     - in the ring's n-well, joined to its top side, a tap at each end
+   * - over 2 and 3
+     - xcb, a 32 by 32 um MIM
+     - its bottom plate on the x spine, its top plate stack right of xmn
+   * - right edge
+     - a bus (metal 2, 3.6 um) and b bus (metal 3, 2.3 um)
+     - from channel 1 up to the top edge
+
+The ring's taps are the deep n-well's only tie to vrec, and they also hold the driver PMOS bodies, which
+is why the planted fault of ``signoff/tgboost.toml`` (``tgboost_dnw_tie_missing``), which leaves them
+out, fails LVS. Magic builds the isolated p-well out of pieces that it grows around each diffusion and
+merges across gaps of up to 1.1 um, so every gap in row 2 is 1 um or less. The extraction gives the
+switch, the x pair and the bleeders as nfet_01v8 with body x, the three thick-oxide devices as
+g5v0d10v5 (the PMOS with body t), and xcb as cap_mim_m3_1 between t and x.
+
+The cell is 39.7 by 53.9 um, 2143 um² (``tgboost.area_um2``). Magic extracts 426 fF of wiring
+(``tgboost.wiring_fF``), most of it on x (212 fF, 91 fF of that to t along the capacitor and 50 fF to
+vrec), and 44 fF on g, which takes 2 % off the boost. A first floorplan ran ent's spine between enb and
+xoff, coupled 15.7 fF to them, and pulled ent 0.19 V below vss when en rose: tg_stress read 1.993 V at
+fast_hot. ent now sits beside quiet nets. The row reads 1.559, 1.256 and 1.854 V at typical, slow_cold
+and fast_hot on the extracted block, against 1.551, 1.254 and 1.864 V on the schematic
+(``signoff sim signoff/tgboost.toml tg_stress``, with and without ``--schematic``, outside CI).
+
+NMOS pair
+---------
+
+.. image:: nvc_layout.png
+   :width: 300
+
+The two clamps are drawn as 20 fingers of 5/0.15 um each, one above the other, and xmn is xmp turned by
+180 degrees, so the cell is symmetric between p and n. Every source and drain column is contacted over
+its whole height under 0.32 um of metal 1, and drops through seven vias to the metal 2 strap of its net
+over the half of the finger that faces that strap. The three straps run the full width, so the macro can
+reach each port from either side. From the bottom up:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Content
+     - Notes
+   * - 1
+     - p strap, metal 2, 3.85 um wide
+     - under xmp's lower half
+   * - 2
+     - xmp, gate n
+     - p columns onto the p strap, vss columns onto the vss strap
+   * - 3
+     - xmp's gate bar, pad at the right end
+     - n comes down to it in metal 1 at the right edge
+   * - 4
+     - substrate tie row
+     - vias onto the vss strap
+   * - 5
+     - xmn's gate bar, pad at the left end
+     - p comes up to it in metal 1 at the left edge
+   * - 6
+     - xmn, gate p
+     - vss columns below, n columns above
+   * - 7
+     - n strap, metal 2, 3.85 um wide
+     -
+
+The vss strap is 6.81 um of metal 2 across rows 2 to 6. The cell is 12.96 by 15.11 um, 196 um²
+(``nvc.area_um2``). Magic extracts 61.0 fF of wiring (``nvc.wiring_fF``): 28.8 fF from each of p and n
+to vss and 3.3 fF between them, which is nothing beside the piezo's 100 nF.
+
+The metal of one side comes to 0.55 Ohm, counted from the left edge with every finger taking an equal
+share (a finger's channel is about 280 Ohm at slow_cold, far above the metal): the p strap 0.16 Ohm, the
+ten drain columns with their vias and contacts 0.16 Ohm, the eleven vss columns 0.15 Ohm and the vss
+strap 0.09 Ohm. Diffusion, licon and li are not counted. At a share's 7.5 mA peak the p and n straps
+carry 1.95 mA/um against the kit's 2.8 mA/um DC average for metal 2 at 90 C. A drain column carries
+0.75 mA, 2.34 mA/um if it all ran in its 0.32 um of metal 1, under the same 2.8 mA/um, and its vias
+0.11 mA each against 0.29 mA. The peak lasts a few microseconds of each flip, so the averages that
+these limits bound are far lower.
+The sheet and cut resistances and the current limits are the kit's technology LEF
+(``$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef``).
+
+``signoff/nvc.toml`` runs the DRC, LVS, extraction and the row nvc_clamp_resistance on
+``benches/nvc_clamp.sp``, which holds one node at vdd and drives 1 mA into the other, for both sides. It
+reads 9.16, 14.30 and 9.05 Ohm at typical, slow_cold and fast_hot on the extracted block, against 9.16,
+14.23 and 9.08 Ohm on the schematic (``signoff sim signoff/nvc.toml nvc_clamp``, with and without
+``--schematic``, outside CI), under the 30 Ohm limit.
+
+Resistance of the capacitor loops
+---------------------------------
+
+Only capacitance is extracted, so the metal that carries a flip's current is counted by hand from the
+kit's sheet, via and contact resistances (``RESISTANCE RPERSQ`` and the cuts' ``RESISTANCE`` in
+``$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef``, and the diffusion
+contact, 185 Ohm, in the ``contact`` lines of ``$PDK_ROOT/sky130A/libs.tech/magic/sky130A.tech``). Every
+share and return loop runs through one bootstrapped switch and one plain switch in series, with p, n
+and a capacitor's two pins. The budget is 10 Ohm a loop, pins included.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part of one loop
+     - Ohm
+     - Notes
+   * - tgboost: columns, vias and metal 2 straps, a and b sides
+     - 0.67
+     - 0.33 and 0.34
+   * - tgboost: a and b buses to the top edge
+     - 1.46
+     - 0.95 and 0.51, if the macro taps them at the top
+   * - tgboost: diffusion contacts
+     - 3.0
+     - 29 a column at 185 Ohm, 8 fingers
+   * - tg: columns and straps
+     - 0.34 to 0.62
+     - straps tapped at the left or the right end
+   * - tg: diffusion contacts
+     - 1.6
+     - about 0.8 a side
+   * - drawn so far
+     - 7.1 to 7.4
+     -
+   * - p and n straps and the capacitor's two pins in the macro
+     - not drawn
+     - 2.6 to 2.9 left in the budget
+
+The diffusion contacts are in neither the kit's transistor model nor the extraction, so the simulated
+loops miss all of these 7.4 Ohm. The loops bench puts 5 Ohm on each capacitor terminal (10 Ohm a loop),
+the larger of that figure and the drawn 7.4 Ohm, and keeps it until the macro's straps and pins are
+drawn and counted. The NMOS pair is not in the loops. Its own metal is 0.55 Ohm a side.
+
+The narrowest metal that carries the current at a share's 7.5 mA peak is a switch column: 1.46 mA/um in
+tg's metal 1 and metal 2 columns and 1.58 mA/um in tgboost's, against the kit's 2.8 mA/um DC average at
+90 C (6.1 mA/um RMS). tgboost's metal 2 straps carry 1.79 mA/um and its b bus 3.26 mA/um of metal 3
+against 6.8 mA/um. The peak decays in a few microseconds once a flip, so the averages that these limits
+bound are far lower.

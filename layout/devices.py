@@ -297,6 +297,86 @@ class Drawing:
         self.cell.add(gdstk.Label(net, (snap(x), snap(y)), layer=number, texttype=datatype))
         self.rect("met2_pin", x - 0.15, y - 0.15, x + 0.15, y + 0.15)
 
+    # switches that carry milliamperes
+    def switch_fingers(self, name, x, y, w, l, nets, gate, kind, flipped=False, pad="right"):
+        """Vertical fingers whose columns are contacted over their whole height under met1 as wide as the
+        finger pitch allows, ready for via arrays onto straps. The gate bar runs above the diffusion, or
+        below when flipped, and ends in one poly contact beyond the left or right edge. Returns the right
+        edge, the column centres with their nets, and the centre of the gate pad."""
+        nf = len(nets) - 1
+        width = (nf + 1) * SD + nf * l
+        self.rect("diff", x, y, x + width, y + w)
+        self.diffs[kind].append((x, y, x + width, y + w))
+        columns = []
+        for i, net in enumerate(nets):
+            cx = x + i * (SD + l)
+            self.column(cx, cx + SD, y, y + w, net, "up" if flipped else "down", name)
+            xc = cx + SD / 2
+            self.rect("met1", xc - 0.16, y, xc + 0.16, y + w)
+            columns.append((xc, net))
+        bar = y - 0.22 - 0.33 if flipped else y + w + 0.22
+        for i in range(nf):
+            fx = x + SD + i * (SD + l)
+            if flipped:
+                self.rect("poly", fx, bar, fx + l, y + w + ENDCAP)
+            else:
+                self.rect("poly", fx, y - ENDCAP, fx + l, bar + 0.33)
+        pad_x = x + width + 0.6 if pad == "right" else x - 0.6
+        self.rect("poly", min(x + SD, pad_x), bar, max(x + width - SD, pad_x), bar + 0.33)
+        self.poly_contact(pad_x, bar + 0.08, gate, "down" if flipped else "up", name)
+        return x + width, columns, (pad_x, bar + 0.165)
+
+    # isolated p-well and thick oxide
+    def kit_rect(self, number, datatype, x0, y0, x1, y1):
+        """A rectangle on a kit layer that LAYER leaves out, such as deep n-well (64/18) or thick oxide (75/20)."""
+        self.cell.add(gdstk.rectangle((snap(x0), snap(y0)), (snap(x1), snap(y1)), layer=number, datatype=datatype))
+
+    def deep_nwell(self, x0, y0, x1, y1, inside=1.1, outside=0.5):
+        """Deep n-well from (x0, y0) to (x1, y1) under an n-well ring that overlaps its edge by inside and
+        outside (the kit asks for 1.03 and 0.4 um). The ring needs taps of its own. Returns the ring's hole,
+        the isolated p-well."""
+        self.kit_rect(64, 18, x0, y0, x1, y1)
+        hx0, hy0, hx1, hy1 = x0 + inside, y0 + inside, x1 - inside, y1 - inside
+        ox0, oy0, ox1, oy1 = x0 - outside, y0 - outside, x1 + outside, y1 + outside
+        self.rect("nwell", ox0, oy0, ox1, hy0)
+        self.rect("nwell", ox0, hy1, ox1, oy1)
+        self.rect("nwell", ox0, hy0, hx0, hy1)
+        self.rect("nwell", hx1, hy0, ox1, hy1)
+        return hx0, hy0, hx1, hy1
+
+    def thick_well(self, boxes, margin=0.33):
+        """N-well of g5v0d10v5 pmos and their taps, which need 0.33 um of overlap."""
+        self.rect("nwell", min(b[0] for b in boxes) - margin, min(b[1] for b in boxes) - margin,
+                  max(b[2] for b in boxes) + margin, max(b[3] for b in boxes) + margin)
+
+    def thick_oxide(self, boxes, margin=0.33):
+        """Thick-oxide marker (hvi, 75/20) over g5v0d10v5 devices, their taps and their wells. Magic takes
+        every diffusion under it as a thick-oxide one."""
+        self.kit_rect(75, 20, min(b[0] for b in boxes) - margin, min(b[1] for b in boxes) - margin,
+                      max(b[2] for b in boxes) + margin, max(b[3] for b in boxes) + margin)
+
+    # straps that carry milliamperes
+    def column_strap(self, x0, y0, x1, y1, columns):
+        """Met2 strap from (x0, y0) to (x1, y1) with a via1 column onto each met1 column centred at the
+        given x, which must cover the strap's height."""
+        self.rect("met2", x0, y0, x1, y1)
+        for xc in columns:
+            self.squares("via", xc - VIA / 2, xc + VIA / 2, y0 + 0.1, y1 - 0.1, 0.17, VIA)
+
+    def via2_box(self, x0, y0, x1, y1):
+        """Via2 array packed in a box where met2 and met3 both cover it."""
+        self.squares("via2", x0 + 0.085, x1 - 0.085, y0 + 0.085, y1 - 0.085, VIA2, VIA2)
+
+    def strap(self, x0, y0, x1, y1, top):
+        """A wide band in met1 and every metal above it up to top, each pair joined by a full via array."""
+        metals = ["met1", "met2", "met3", "met4"]
+        metals = metals[:metals.index(top) + 1]
+        cuts = [("via", VIA, 0.17, 0.085), ("via2", VIA2, 0.2, 0.085), ("via3", VIA2, 0.2, 0.09)]
+        for layer in metals:
+            self.rect(layer, x0, y0, x1, y1)
+        for cut, size, space, inset in cuts[:len(metals) - 1]:
+            self.squares(cut, x0 + inset, x1 - inset, y0 + inset, y1 - inset, space, size)
+
 
 def pins_of(drawing, owners_prefix, direction):
     return [p for p in drawing.pins if p[2] == direction and p[4].split(".")[0] in owners_prefix]

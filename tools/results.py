@@ -19,13 +19,12 @@ SOURCES = {
     "model": "model, block runs with the drawn blocks extracted",
     "sequencer": "RTL and kit cells, Icarus",
     "flow": "OpenROAD flow, kit cells",
-    "loops": "transistors, schematic (switch bank)",
-    "tg_stress": "transistors, schematic (switch bank)",
 }
 DRAWN_DEFAULT = "transistors, drawn blocks extracted"
 # configurations in the order of the tables, with a label after each row's name
 CONFIGURATIONS = [("solflip", ""), ("ad", " (ad alone)"), ("reg", " (reg alone)"), ("bias", " (bias alone)"),
-                  ("pkd", " (pkd alone)"), ("ro", " (ro alone)")]
+                  ("pkd", " (pkd alone)"), ("ro", " (ro alone)"), ("tg", " (tg alone)"),
+                  ("tgboost", " (tgboost alone)"), ("nvc", " (nvc alone)")]
 
 
 def rows(configuration):

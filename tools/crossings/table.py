@@ -21,7 +21,7 @@ def main(run, output):
              "tools/crossings/crossings.toml); do not edit -->", "",
              "# Crossings", "",
              "Each block's short benches at the corners that the specification's ranges allow beyond the three "
-             "of the sign-off, with the drawn blocks (ad, reg, bias, pkd, ro) extracted and the rest as schematics. The "
+             "of the sign-off, with every analog leaf drawn and simulated as its extraction. The "
              "limits are the sign-off's. The first table is the sign-off's own verdict, worst corner first; the "
              "second gives every corner.", "",
              verdicts, "",

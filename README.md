@@ -96,10 +96,10 @@ Figures of Run E, CI's `signoff run` of every configuration in a fresh clone of 
 
 ## Status
 
-Every row of the specification is built and run in CI. Five leaf blocks are drawn (the active diode, the
-regulator, the bias, the peak detector and the ring oscillator), each clean in Magic's and KLayout's DRC
-and netgen's LVS, and every bench simulates their extractions. The switch bank and the NMOS pair are
-still schematics.
+Every row of the specification is built and run in CI. Every analog leaf block is drawn (the active
+diode, the regulator, the bias, the peak detector, the ring oscillator, the plain and the bootstrapped
+flip switch and the NMOS pair), each clean in Magic's and KLayout's DRC and netgen's LVS, and every bench
+simulates their extractions. The macro that assembles them is not drawn yet.
 
 Run E is CI's run on commit 1de2064 in a fresh clone with an empty HOME. Its 64 tests passed. The five
 block configurations (ad, reg, bias, pkd, ro) ended SIGNOFF PASS, and `signoff run signoff/solflip.toml`

@@ -2,7 +2,7 @@
 
 # Crossings
 
-Each block's short benches at the corners that the specification's ranges allow beyond the three of the sign-off, with the drawn blocks (ad, reg, bias, pkd, ro) extracted and the rest as schematics. The limits are the sign-off's. The first table is the sign-off's own verdict, worst corner first; the second gives every corner.
+Each block's short benches at the corners that the specification's ranges allow beyond the three of the sign-off, with every analog leaf drawn and simulated as its extraction. The limits are the sign-off's. The first table is the sign-off's own verdict, worst corner first; the second gives every corner.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -10,28 +10,29 @@ Each block's short benches at the corners that the specification's ranges allow 
 | ad_reverse | at most 3 | 0.037683 | nC | fast_high_rc | 0.010046 | 0.037683 | met on the schematic |
 | ad_stability | at least 45 | 73.062 | deg | slow_low_rc | 73.062 | 88.506 | met |
 | ro_frequency | at least 80, at most 200 |  | kHz |  |  |  | not measured |
+| ro_frequency_mismatch | at least 80, at most 200 |  | kHz |  |  |  | not measured |
 | ro_runts | at most 0 |  |  |  |  |  | not measured |
 | regulation | at most 3 | 0.65349 | % | fast_high_rc | 0.41168 | 0.65349 | met |
-| regulator_stability | at least 45 | 86.174 | deg | typical_cold | 86.174 | 89.282 | met |
-| bias_startup | at most 100 | 4.7191 | us | slow_hot | 3.5073 | 4.7191 | met |
+| regulator_stability | at least 45 | 86.174 | deg | typical_cold | 86.174 | 89.294 | met |
+| bias_startup | at most 100 | 4.7191 | us | slow_hot | 2.4533 | 4.7191 | met |
 | bias_brownout | at most 100 | 0.3 | us | slow_low_rc | 0 | 0.3 | met |
-| loop_resistance | at most 100 | 45.514 | Ohm | slow_hot | 27.804 | 45.514 | met on the schematic |
-| tg_stress | at most 1.95 | 1.9443 | V | fast_cold_high | 1.2432 | 1.9443 | met on the schematic |
+| loop_resistance | at most 100 | 66.339 | Ohm | fast_hot_low | 28.59 | 66.339 | met on the schematic |
+| tg_stress | at most 1.95 | 1.8412 | V | fast_high_rc | 1.2514 | 1.8412 | met on the schematic |
 | pkd_current | at most 20 | 15.413 | nA | fast_high_rc | 10.916 | 15.413 | met on the schematic |
-| pkd_lag | at least -300, at most 100 | 36.817 | us | slow_hot | -10.855 | 36.817 | met on the schematic |
+| pkd_lag | at least -300, at most 100 | 36.817 | us | slow_hot | -47.863 | 36.817 | met on the schematic |
 | pkd_spurious | at most 0 | 0 |  | slow_hot | 0 | 0 | met on the schematic |
 
-| Row | slow_hot | fast_cold | slow_low_rc | fast_high_rc | typical_cold | typical_hot | fast_cold_high |
-|---|---|---|---|---|---|---|---|
-| ad_falling | -57.53 | -41.508 | -41.722 | -79.136 |  |  |  |
-| ad_reverse | 0.0100458 | 0.0109322 | 0.010396 | 0.0376829 |  |  |  |
-| ad_stability | 76.6029 | 79.2807 | 73.0619 | 88.5061 |  |  |  |
-| regulation | 0.4667516 | 0.4716599 | 0.4116793 | 0.6534857 | 0.4569023 | 0.5061496 |  |
-| regulator_stability | 87.2294 | 87.0374 | 86.3475 | 89.2818 | 86.1742 | 88.3019 |  |
-| bias_startup | 4.71909 | 3.56467 | 4.65383 | 3.50732 |  |  |  |
-| bias_brownout | 0.0 | 0.0 | 0.3 | 0.0 |  |  |  |
-| loop_resistance | 45.5141 | 27.8038 | 41.3802 | 28.3886 |  |  |  |
-| tg_stress | 1.24321 | 1.24926 | 1.26855 | 1.92748 |  |  | 1.94432 |
-| pkd_current | 11.7248 | 10.9163 | 11.4349 | 15.4129 |  |  |  |
-| pkd_lag | 36.8168 | -10.8554 | 1.75119 | 12.6581 |  |  |  |
-| pkd_spurious | 0.0 | 0.0 | 0.0 | 0.0 |  |  |  |
+| Row | slow_hot | fast_cold | fast_hot_low | slow_low_rc | fast_high_rc | typical_cold | typical_hot | fast_cold_high |
+|---|---|---|---|---|---|---|---|---|
+| ad_falling | -57.53 | -41.508 | -43.507 | -41.722 | -79.136 |  |  |  |
+| ad_reverse | 0.0100458 | 0.0109322 | 0.0142579 | 0.010396 | 0.0376829 |  |  |  |
+| ad_stability | 76.6029 | 79.2807 | 81.5109 | 73.0619 | 88.5061 |  |  |  |
+| regulation | 0.4667516 | 0.4716599 | 0.5871057 | 0.4116793 | 0.6534857 | 0.4569023 | 0.5061496 |  |
+| regulator_stability | 87.2294 | 87.0374 | 89.2941 | 86.3475 | 89.2818 | 86.1742 | 88.3019 |  |
+| bias_startup | 4.71909 | 3.56467 | 2.45328 | 4.65383 | 3.50732 |  |  |  |
+| bias_brownout | 0.0 | 0.0 | 0.0 | 0.3 | 0.0 |  |  |  |
+| loop_resistance | 47.4257 | 29.3236 | 66.3387 | 42.9391 | 28.5903 |  |  |  |
+| tg_stress | 1.25665 | 1.26099 | 1.25144 | 1.2662 | 1.84119 |  |  | 1.83836 |
+| pkd_current | 11.7248 | 10.9163 | 15.1844 | 11.4349 | 15.4129 |  |  |  |
+| pkd_lag | 36.8168 | -10.8554 | -47.863 | 1.75119 | 12.6581 |  |  |  |
+| pkd_spurious | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |  |  |  |
