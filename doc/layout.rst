@@ -72,8 +72,8 @@ the estimated wire capacitors of its schematic, so a run with ``--schematic`` no
      - signoff/nvc.toml: nvc_clamp_resistance
 
 Areas are signoff's ``CELL.area_um2`` and wiring its ``CELL.wiring_fF``, from Run B, CI's ``signoff run``
-of each configuration in a fresh clone of commit beb9960, for the first five, and from ``signoff run``
-of the switches' own configurations on the working tree for tg, tgboost and nvc. The five blocks of the
+of each configuration in a fresh clone of commit beb9960, for the first five, and from Run F, the same on
+commit 84efab4, for tg, tgboost and nvc. The five blocks of the
 core take 26,900 um², of which the bias and the peak detector are three quarters. The switch bank's seven
 plain and eight bootstrapped switches take 20,300 um², and the NMOS pair 196 um².
 

@@ -31,6 +31,7 @@ reg, bias, pkd and ro drawn and extracted,   -8.2       Run B, CI's run of commi
 ad benches on the bias cell, model's diode
 fixed; the drawn ring runs at 109 kHz
 whole-IP benches with device bypass and KLU  -8.4       Run E, CI's run of commit 1de2064
+tg, tgboost and nvc drawn and extracted     -8.4       Run F, CI's run of commit 84efab4
 ===========================================  =========  ===========================================
 
 Attempts

@@ -23,12 +23,15 @@ standard-Vt PMOS, driven by two inverters from ``en``.
 Results
 -------
 
+From Run F, CI's run of commit 84efab4, with every switch drawn and extracted (loops in the window's block
+runs):
+
 =====================  ==========  ==========  ==========
 Figure                 typical     slow_cold   fast_hot
 =====================  ==========  ==========  ==========
-r_loop_ohm                         39.4        29.6
-leak_max_na                        0.009       0.165
-stress_max_v           1.55        1.25        1.86
+r_loop_ohm             29.1        41.1        29.8
+leak_max_na            0.038       0.026       0.196
+stress_max_v           1.557       1.266       1.841
 =====================  ==========  ==========  ==========
 
 With the sequencer idle, the whole bank draws 0.8 nA from vrec at fast_hot.
