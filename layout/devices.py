@@ -356,6 +356,10 @@ class Drawing:
                       max(b[2] for b in boxes) + margin, max(b[3] for b in boxes) + margin)
 
     # straps that carry milliamperes
+    def via_column(self, xc, y0, y1):
+        """Via1 column on a 0.32 um met1 switch column centred at xc, from y0 to y1."""
+        self.squares("via", xc - VIA / 2, xc + VIA / 2, y0 + 0.06, y1 - 0.06, 0.17, VIA)
+
     def column_strap(self, x0, y0, x1, y1, columns):
         """Met2 strap from (x0, y0) to (x1, y1) with a via1 column onto each met1 column centred at the
         given x, which must cover the strap's height."""

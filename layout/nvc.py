@@ -12,11 +12,6 @@ STRAP_OUT = 1.5     # drain strap beyond the diffusion
 GAP = 0.3           # between two straps, over 0.28 for met2 wider than 3 um
 
 
-def via_column(d, xc, y0, y1):
-    """Via1 column on a 0.32 um met1 column, inside a strap from y0 to y1."""
-    d.squares("via", xc - VIA / 2, xc + VIA / 2, y0 + 0.06, y1 - 0.06, 0.17, VIA)
-
-
 def draw():
     d = Drawing("nvc")
     x = MARGIN
@@ -56,22 +51,22 @@ def draw():
     # each column drops onto its own strap, over the half of the diffusion that faces it
     for xc, net in columns_p:
         if net == "p":
-            via_column(d, xc, y_p, p_top)
+            d.via_column(xc, y_p, p_top)
         else:
-            via_column(d, xc, vss_bottom, y_p + FINGER)
+            d.via_column(xc, vss_bottom, y_p + FINGER)
     for xc, net in columns_n:
         if net == "n":
-            via_column(d, xc, n_bottom, y_n + FINGER)
+            d.via_column(xc, n_bottom, y_n + FINGER)
         else:
-            via_column(d, xc, y_n, vss_top)
+            d.via_column(xc, y_n, vss_top)
 
     # cross-coupled gates: p rises on the left to the pad of xmn, n falls on the right to the pad of xmp
     riser_p = pad_n[0]
     d.rect("met1", riser_p - 0.16, y_p, riser_p + 0.16, pad_n[1] + 0.145)
-    via_column(d, riser_p, y_p, p_top)
+    d.via_column(riser_p, y_p, p_top)
     riser_n = pad_p[0]
     d.rect("met1", riser_n - 0.16, pad_p[1] - 0.145, riser_n + 0.16, y_n + FINGER)
-    via_column(d, riser_n, n_bottom, y_n + FINGER)
+    d.via_column(riser_n, n_bottom, y_n + FINGER)
 
     # ports on the straps at the left edge
     d.label("p", 0.3, p_top / 2)

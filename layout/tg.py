@@ -16,10 +16,6 @@ def column_to_strap(d, xc, y0, y1, layers):
         d.rect(layer, xc - 0.16, y0, xc + 0.16, y1)
 
 
-def via_column(d, xc, y0, y1):
-    d.squares("via", xc - VIA / 2, xc + VIA / 2, y0 + 0.06, y1 - 0.06, 0.17, VIA)
-
-
 def riser(d, x, y0, y1):
     """A met1 wire from a via at y0 up to y1."""
     d.rect("met1", x - 0.13, y0 - VIA / 2 - 0.085, x + 0.13, y1)
@@ -61,7 +57,7 @@ def draw():
             else:
                 column_to_strap(d, xc, STRAP - 0.5, y + FINGER, layers)
             if len(layers) > 1:
-                via_column(d, xc, y, y + FINGER)
+                d.via_column(xc, y, y + FINGER)
 
     # driver beside the switch: one row between two channels
     ch1_y = y
