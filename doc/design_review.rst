@@ -406,3 +406,14 @@ independent calculation.
      - Counted with the drawn metal in doc/layout.rst: 7.1 to 7.4 Ohm a loop before the macro's straps
        and pins, under the loops bench's 10 Ohm stand-in, which stays until the macro is drawn
      - loop_resistance_slow; doc/layout.rst
+   * - 42
+     - The peak detector's rise dropped in mid-rise after a flip
+     - After a flip h starts empty and catches up with the new high node; where it arrives, h overshoots and
+       rise_n fell for 79 us (102 us with device bypass) in a window at typical while n still rose, with
+       the idle trigger armed: 16 quiet cycles, 150 us at 107 kHz, would have started a flip against the
+       current
+     - high
+     - The sequencer ignores rise for 127 cycles after each flip, 1.0 to 1.6 ms against the catch-up's
+       0.5 ms at 1.5 V (about 0.6 ms at 1.8 V, estimated from its slew); the peak detector is unchanged (doc/notes/pkd.rst,
+       doc/notes/sequencer.rst)
+     - sequencer_bench, case 10; the window's waveforms at typical

@@ -1,6 +1,7 @@
 // Flip sequencer of the SSHC rectifier.
 // A flip starts 16 clock cycles after an active diode stops conducting, with the polarity of that diode; while
-// no diode has conducted since the last flip or reset, the peak detector's rise_p and rise_n stand in for cond.
+// no diode has conducted since the last flip or reset, the peak detector's rise_p and rise_n stand in for cond,
+// from 127 cycles after the last flip on.
 // A flip holds both pass devices off and steps through nine phases of four cycles (only the short in
 // Switch-only mode, sampled at the trigger), each phase's switches closed for its middle three cycles.
 // The phase logic runs on a gated clock, and en low clears everything at once.
@@ -20,6 +21,7 @@ module sequencer (
 );
 
     localparam int QUIET_CYCLES = 16;
+    localparam int BLANK_CYCLES = 127;
     localparam logic [3:0] SHORT_PHASE = 4'd4;
     localparam logic [3:0] LAST_PHASE = 4'd8;
 
@@ -47,13 +49,29 @@ module sequencer (
     assign conducting_p = sync_p[1];
     assign conducting_n = sync_n[1];
 
-    // A node's rise counts only while no diode has conducted since the last flip (idle).
-    logic idle, active_p, active_n;
-    assign active_p = conducting_p || (idle && sync_rise_p[1]);
-    assign active_n = conducting_n || (idle && sync_rise_n[1]);
+    logic armed, from_p, busy, done;
+
+    // Blanking after a flip. The peak detector's hold capacitor starts empty after every flip, and where it has
+    // caught up with its node, rise drops for 80 us at the typical corner while the node still rises, against
+    // the 150 us of 16 quiet cycles at 107 kHz that would start a false flip. The drop ends within 500 us of
+    // the flip at 1.5 V, and about 600 us at 1.8 V by the catch-up's slew; 127 cycles last 1.0 ms at 125 kHz
+    // and 1.6 ms at 80 kHz, and the next peak comes 5 ms after the flip.
+    logic [6:0] blank;
+    always_ff @(posedge clk or negedge en)
+        if (!en)
+            blank <= '0;
+        else if (busy)
+            blank <= 7'(BLANK_CYCLES);
+        else if (blank != '0)
+            blank <= blank - 7'd1;
+
+    // A node's rise counts only while no diode has conducted since the last flip (idle), once blanking is over.
+    logic idle, rise_counts, active_p, active_n;
+    assign rise_counts = idle && blank == '0;
+    assign active_p = conducting_p || (rise_counts && sync_rise_p[1]);
+    assign active_n = conducting_n || (rise_counts && sync_rise_n[1]);
 
     // trigger
-    logic       armed, from_p, busy, done;
     logic [3:0] quiet;
     logic       trigger;
     assign trigger = armed && !busy && !active_p && !active_n && quiet == 4'(QUIET_CYCLES - 1);

@@ -15,6 +15,7 @@ module flip_checker #(
     localparam int SYNC_STAGES = 2;
     localparam int QUIET_CYCLES = 16;
     localparam int LATENCY = SYNC_STAGES + QUIET_CYCLES;
+    localparam int BLANK_CYCLES = 127;
     localparam int SSHC_CYCLES = 36;
     localparam int SHORT_CYCLES = 4;
     localparam realtime TOLERANCE = DELAY_NS + 0.001;
@@ -406,23 +407,28 @@ module sequencer_tb #(
         chatter(N, gaps_n, trigger);
         check.check_flip("6 chatter, n", N, SSHC, trigger);
 
-        // 7: idle trigger
+        // 7: idle trigger, each rise once the blanking after the last flip is over
+        wait_cycles(check.BLANK_CYCLES);
         rise(P, 3, trigger);
         check.check_flip("7 idle, rise_p", P, SSHC, trigger);
+        wait_cycles(check.BLANK_CYCLES);
         rise(N, 3, trigger);
         check.check_flip("7 idle, rise_n", N, SSHC, trigger);
+        wait_cycles(check.BLANK_CYCLES);
         rise(P, 1, trigger);
         wait_cycles(6);
         rise(N, 1, trigger);
         check.check_flip("7 idle, rise_p then rise_n", N, SSHC, trigger);
 
         // 7: a rise after a conduction since the last flip is ignored
+        wait_cycles(check.BLANK_CYCLES);
         conduct(P, 10, trigger);
         wait_cycles(4);
         rise_n = 1;
         wait_cycles(3);
         rise_n = 0;
         check.check_flip("7 idle, rise_n after p conduction", P, SSHC, trigger);
+        wait_cycles(check.BLANK_CYCLES);
         cond_n = 1;
         wait_cycles(4);
         rise_p = 1;
@@ -438,6 +444,7 @@ module sequencer_tb #(
         check.check_flip("7 idle, rise_p during and after n conduction", N, SSHC, trigger);
 
         // 7: a rise inside a flip is ignored
+        wait_cycles(check.BLANK_CYCLES);
         rise(P, 2, trigger);
         fork
             check.check_flip("7 idle, rise_n inside an SSHC flip", P, SSHC, trigger);
@@ -451,6 +458,7 @@ module sequencer_tb #(
         join
         check.expect_quiet("7 idle, after a rise inside an SSHC flip", 60);
         mode = 0;
+        wait_cycles(check.BLANK_CYCLES);
         rise(N, 2, trigger);
         fork
             check.check_flip("7 idle, rise_p inside a Switch-only flip", N, SHORT, trigger);
@@ -463,6 +471,27 @@ module sequencer_tb #(
         join
         check.expect_quiet("7 idle, after a rise inside a Switch-only flip", 60);
         mode = 1;
+
+        // 10: blanking. After a flip the peak detector's rise can drop while its hold capacitor catches up with
+        // its node. A drop inside the blanking, even one longer than the quiet wait, starts no flip, and neither
+        // does a fall that stays low; the first fall after the blanking does.
+        wait_cycles(check.BLANK_CYCLES);
+        rise(P, 3, trigger);
+        check.check_flip("10 blanking, flip ahead of the drop", P, SSHC, trigger);
+        rise_n = 1;
+        wait_cycles(40);
+        rise_n = 0;
+        check.expect_quiet("10 blanking, rise_n low for 30 cycles inside the blanking", 30);
+        check.low_half();
+        rise_n = 1;
+        wait_cycles(check.BLANK_CYCLES);
+        rise_n = 0;
+        trigger = check.rises + check.LATENCY;
+        check.check_flip("10 blanking, the fall after the blanking", N, SSHC, trigger);
+        rise_p = 1;
+        wait_cycles(20);
+        rise_p = 0;
+        check.expect_quiet("10 blanking, a fall inside the blanking", check.BLANK_CYCLES + 40);
 
         // 9: the ring oscillator no longer makes runts (none at any corner over 10 mismatch samples), so no
         // runt is driven here.
@@ -521,15 +550,25 @@ module sequencer_model_tb;
         cond_fall = check.rises;
     end
 
+    // A rise counts from the end of the blanking after the last flip, and from the start before the first.
+    bit flipped = 0;
+    int flip_end;
+
+    always @(negedge hold)
+        if (check.rises > 0) begin
+            flipped = 1;
+            flip_end = check.rises;
+        end
+
     always @(negedge rise_p)
-        if (!hold) begin
+        if (!hold && (!flipped || check.rises > flip_end + check.BLANK_CYCLES)) begin
             rose = 1;
             rise_side = 1;
             rise_fall = check.rises;
         end
 
     always @(negedge rise_n)
-        if (!hold) begin
+        if (!hold && (!flipped || check.rises > flip_end + check.BLANK_CYCLES)) begin
             rose = 1;
             rise_side = 0;
             rise_fall = check.rises;

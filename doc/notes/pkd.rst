@@ -168,6 +168,24 @@ puts it, near vrec in the first runs, so the first half-period was missed.
 The testbench resets the block with a 50 us hold at the start, as the
 sequencer's reset does.
 
+**Drop after the catch-up.** After every flip the new high node starts near
+1 V against an empty h, and the charger slews h at about 2.7 mV/us with the
+pair steered wholly to the x side. Where h reaches its balance, about 170 mV
+below x, the OTA's a and c nodes swing back from their rails at nA currents:
+h overshoots, o falls to 30 mV, the charger turns off, and rise drops until
+x has risen past h again. A window run at typical outside CI, with its save
+list widened to the n side's nodes (commit 2439c6a, drawn blocks extracted),
+shows rise_n low from 1466 to 1545 us, 415 us after hold fell, while n still
+rose at 0.27 mV/us; with the whole-IP benches' device bypass the drop lasts
+102 us. CI's start run at typical (same commit) shows drops of 23 and 38 us,
+and its windows at slow_cold and fast_hot show none. The idle trigger is
+armed after every flip until a diode conducts, so a drop of 16 quiet cycles
+(150 us at the drawn ring's 107 kHz) would start a flip in mid-rise, against
+the current. The block is unchanged; the sequencer ignores rise for 127
+cycles after each flip (doc/notes/sequencer.rst). The pkd bench's flip, after
+which n rises at 0.5 mV/us, twice the window's slope, shows no drop
+(pkd_spurious is 0 at every corner in Run F).
+
 **Testbench counting.** ngspice's ``compose`` reads ``1 -1`` as the
 expression 1 - 1, so node codes are 1 for p, 2 for n and 0 for hold.
 

@@ -37,3 +37,18 @@ Flow failures
   technology and cell LEFs are read first.
 - The flow takes the SDC's first period as picoseconds for ABC, so 5000 ns would have been mapped for
   5 ns. ABC_CLOCK_PERIOD_IN_PS is set to 5000000.
+
+Blanking after a flip
+---------------------
+
+The peak detector's rise dropped in mid-rise after a flip, at the end of its hold capacitor's catch-up
+(doc/notes/pkd.rst): 79 us in a window run at typical, 102 us with device bypass, while the idle trigger
+was armed and 16 quiet cycles last 150 us at the drawn ring's 107 kHz. A drop a few cycles longer would
+have started a flip in mid-rise, against the current. The sequencer now ignores rise_p and rise_n for 127
+cycles after each flip, with a 7-bit down-counter loaded while hold is high; cond is not blanked. The drop
+ends within 500 us of the flip at 1.5 V and, by the catch-up's slew, about 600 us at 1.8 V, while 127
+cycles last 1.0 to 1.6 ms over the ring's 80 to 125 kHz and the next peak comes 5 ms after the flip.
+After reset nothing is blanked, so the start from rest is as before. Case 10 of the bench drops rise_n
+for 30 cycles inside the blanking and lets rise_p fall inside it, and expects no flip from either, then a
+flip 18 cycles after the first fall past the blanking; the sequencer as it was fails the first two. The
+idle cases of 7 now wait out the blanking, and the model loop's checker counts a rise's fall only past it.

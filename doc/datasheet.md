@@ -29,7 +29,8 @@ cycle after it starts and open half a cycle before it ends.
 
 When n was high, p and n swap. The polarity comes from the diode that conducted, and mode passes a
 two-flop synchronizer and is taken at the trigger. en low opens every switch and resets the sequencer at
-once. At 125 kHz a flip lasts 288 us.
+once. At 125 kHz a flip lasts 288 us. For 127 cycles after each flip the sequencer ignores rise_p and
+rise_n, while the peak detector's hold capacitor catches up with the new high node (doc/notes/pkd.rst).
 
 The flip below is Run F's window at typical (transistors with the drawn blocks extracted, preset from
 the model's steady state), drawn by `tools/plots.py`. At the drawn ring's 107 kHz the flip lasts 335 us.
@@ -50,9 +51,8 @@ the model's steady state), drawn by `tools/plots.py`. At the drawn ring's 107 kH
 
 ## Specification and results
 
-Each row below is a row of a sign-off configuration. The transistor benches simulate the five drawn
-blocks (ad, reg, bias, pkd, ro) as Magic's extraction (capacitance only), and the switch bank and the
-NMOS pair as their schematics. The model
+Each row below is a row of a sign-off configuration. The transistor benches simulate the eight drawn
+analog leaves (ad, reg, bias, pkd, ro, tg, tgboost, nvc) as Magic's extraction (capacitance only). The model
 rows run the real-number model with parameters from block runs at the same corner (doc/model.rst). The
 sequencer rows are its own Icarus bench, in RTL and in kit cells, and the stock OpenROAD flow.
 
