@@ -413,7 +413,7 @@ independent calculation.
        the idle trigger armed: 16 quiet cycles, 150 us at 107 kHz, would have started a flip against the
        current
      - high
-     - The sequencer ignores rise for 127 cycles after each flip, 1.0 to 1.6 ms against the catch-up's
+     - The sequencer ignores rise for 127 cycles after each flip, 1.0 to 2.0 ms against the catch-up's
        0.5 ms at 1.5 V (about 0.6 ms at 1.8 V, estimated from its slew); the peak detector is unchanged (doc/notes/pkd.rst,
        doc/notes/sequencer.rst)
      - sequencer_bench, case 10; the window's waveforms at typical

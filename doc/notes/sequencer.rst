@@ -47,7 +47,8 @@ was armed and 16 quiet cycles last 150 us at the drawn ring's 107 kHz. A drop a 
 have started a flip in mid-rise, against the current. The sequencer now ignores rise_p and rise_n for 127
 cycles after each flip, with a 7-bit down-counter loaded while hold is high; cond is not blanked. The drop
 ends within 500 us of the flip at 1.5 V and, by the catch-up's slew, about 600 us at 1.8 V, while 127
-cycles last 1.0 to 1.6 ms over the ring's 80 to 125 kHz and the next peak comes 5 ms after the flip.
+cycles last 1.2 to 1.3 ms at the drawn ring's 95 to 108 kHz over the corners (Run G), 1.0 ms at the
+specified 125 kHz and 2.0 ms at the slowest crossing's 64 kHz, and the next peak comes 5 ms after the flip.
 After reset nothing is blanked, so the start from rest is as before. Case 10 of the bench drops rise_n
 for 30 cycles inside the blanking and lets rise_p fall inside it, and expects no flip from either, then a
 flip 18 cycles after the first fall past the blanking; the sequencer as it was fails the first two. The
