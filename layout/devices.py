@@ -103,16 +103,18 @@ class Drawing:
         self.pin(xc, y0 + CONTACT / 2, direction, net, owner)
 
     # devices
-    def fingers(self, name, x, y, w, l, nets, gate, kind, lvt=False, flipped=False):
-        """Vertical poly fingers, w each; nets names the nf + 1 columns. Columns drop and the gate rises, or
-        the other way round when flipped, with the gate bar below the diffusion."""
+    def finger_row(self, name, x, y, w, l, nets, kind, flipped):
+        """Diffusion, contacted columns and poly fingers of a device, without its gate bar. Returns the
+        width, the column centres with their nets, and the bottom of the gate bar's place."""
         nf = len(nets) - 1
         width = (nf + 1) * SD + nf * l
         self.rect("diff", x, y, x + width, y + w)
         self.diffs[kind].append((x, y, x + width, y + w))
+        columns = []
         for i, net in enumerate(nets):
             cx = x + i * (SD + l)
             self.column(cx, cx + SD, y, y + w, net, "up" if flipped else "down", name)
+            columns.append((cx + SD / 2, net))
         bar = y - 0.22 - 0.33 if flipped else y + w + 0.22
         for i in range(nf):
             fx = x + SD + i * (SD + l)
@@ -120,6 +122,12 @@ class Drawing:
                 self.rect("poly", fx, bar, fx + l, y + w + ENDCAP)
             else:
                 self.rect("poly", fx, y - ENDCAP, fx + l, bar + 0.33)
+        return width, columns, bar
+
+    def fingers(self, name, x, y, w, l, nets, gate, kind, lvt=False, flipped=False):
+        """Vertical poly fingers, w each; nets names the nf + 1 columns. Columns drop and the gate rises, or
+        the other way round when flipped, with the gate bar below the diffusion."""
+        width, _, bar = self.finger_row(name, x, y, w, l, nets, kind, flipped)
         self.rect("poly", x + SD, bar, x + width - SD, bar + 0.33)
         self.poly_contact(snap(x + width / 2), bar + 0.08, gate, "down" if flipped else "up", name)
         if lvt:
@@ -303,24 +311,9 @@ class Drawing:
         finger pitch allows, ready for via arrays onto straps. The gate bar runs above the diffusion, or
         below when flipped, and ends in one poly contact beyond the left or right edge. Returns the right
         edge, the column centres with their nets, and the centre of the gate pad."""
-        nf = len(nets) - 1
-        width = (nf + 1) * SD + nf * l
-        self.rect("diff", x, y, x + width, y + w)
-        self.diffs[kind].append((x, y, x + width, y + w))
-        columns = []
-        for i, net in enumerate(nets):
-            cx = x + i * (SD + l)
-            self.column(cx, cx + SD, y, y + w, net, "up" if flipped else "down", name)
-            xc = cx + SD / 2
+        width, columns, bar = self.finger_row(name, x, y, w, l, nets, kind, flipped)
+        for xc, _ in columns:
             self.rect("met1", xc - 0.16, y, xc + 0.16, y + w)
-            columns.append((xc, net))
-        bar = y - 0.22 - 0.33 if flipped else y + w + 0.22
-        for i in range(nf):
-            fx = x + SD + i * (SD + l)
-            if flipped:
-                self.rect("poly", fx, bar, fx + l, y + w + ENDCAP)
-            else:
-                self.rect("poly", fx, y - ENDCAP, fx + l, bar + 0.33)
         pad_x = x + width + 0.6 if pad == "right" else x - 0.6
         self.rect("poly", min(x + SD, pad_x), bar, max(x + width - SD, pad_x), bar + 0.33)
         self.poly_contact(pad_x, bar + 0.08, gate, "down" if flipped else "up", name)
