@@ -26,8 +26,13 @@ cfly4 c4a c4b 100n
 vvref vref_source 0 {vref_level}
 rvref vref_source vref 100k
 
-xcore p n vrec 0 c1a c1b c2a c2b c3a c3b c4a c4b vref clk cond_p cond_n rise_p rise_n hold
+xcore p n vrec vrec_p vrec_n vrec_reg 0 c1a c1b c2a c2b c3a c3b c4a c4b vref clk cond_p cond_n rise_p rise_n hold
 + s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 s16 solflip_core
+* The diodes' outputs and the shunt join vrec here. With these sources ahead of xcore the run at typical
+* took over 20 minutes of CPU against 4, for the same circuit: KLU's pivots follow the element order.
+vsense_adp vrec_p vrec 0
+vsense_adn vrec_n vrec 0
+vsense_reg vrec vrec_reg 0
 xsequencer clk_seq en mode cond_p cond_n rise_p rise_n hold s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 s16
 + vrec 0 sequencer_cells
 
@@ -64,7 +69,7 @@ rmode mode_source mode 1k
 
 .control
 set num_threads=1
-save i(vmeter) v(clk) v(clk_seq) v(vrec_source) i(v.xcore.vsense_reg)
+save i(vmeter) v(clk) v(clk_seq) v(vrec_source) i(vsense_reg)
 + v(hold) v(s0) v(s1) v(s2) v(s3) v(s4) v(s5) v(s6) v(s7) v(s8) v(s9) v(s10) v(s11) v(s12) v(s13) v(s14) v(s15) v(s16)
 
 tran 20n $&avg_to 0 100n
@@ -75,7 +80,7 @@ echo "p_uw = $&p_uw"
 echo "i_na = $&i_na"
 
 * regulator's draw beside the power: divider, OTA and shunt
-meas tran reg_avg avg i(v.xcore.vsense_reg) from=$&avg_from to=$&avg_to
+meas tran reg_avg avg i(vsense_reg) from=$&avg_from to=$&avg_to
 let i_reg_na = reg_avg * 1e9
 echo "i_reg_na = $&i_reg_na"
 

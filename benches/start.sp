@@ -12,9 +12,9 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(p) v(n) v(vrec) i(vcl) v(clk) v(xcore.hold_sw) v(cond_p) v(cond_n) v(rise_p) v(rise_n)
-+ i(v.xcore.vsense_adp) i(v.xcore.vsense_adn)
++ i(vsense_adp) i(vsense_adn)
 tran 0.2u 5m 0 0.1u uic
-let i_adp = i(v.xcore.vsense_adp)
-let i_adn = i(v.xcore.vsense_adn)
+let i_adp = i(vsense_adp)
+let i_adn = i(vsense_adn)
 wrdata start.txt v(p) v(n) v(vrec) i(vcl) i_adp i_adn v(xcore.hold_sw) v(clk) v(cond_p) v(cond_n) v(rise_p) v(rise_n)
 .endc

@@ -1,15 +1,13 @@
 * Solflip analog core: the leaf blocks, the switch bank and the kit buffers at the sequencer's edge
 * Included by the benches; the sequencer itself is a d_cosim instance or its kit-cell netlist beside it.
 
-.subckt solflip_core p n vrec vss c1a c1b c2a c2b c3a c3b c4a c4b vref clk cond_p cond_n rise_p rise_n hold s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 s16
+.subckt solflip_core p n vrec vrec_p vrec_n vrec_reg vss c1a c1b c2a c2b c3a c3b c4a c4b vref clk cond_p cond_n rise_p rise_n hold s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 s16
 
 * rectifier
-* The zero-volt sources carry each diode's output current and the regulator's draw, so benches read them
-* by name, also where the block is an extraction whose devices are renumbered.
-xadp p out_adp vss ib_adp hold_sw cond_p_ad ad
-xadn n out_adn vss ib_adn hold_sw cond_n_ad ad
-vsense_adp out_adp vrec 0
-vsense_adn out_adn vrec 0
+* The diodes' outputs and the regulator leave on pins of their own, joined to vrec at C_L outside the
+* core, so the harvest and the shunt current stay out of the quiet blocks' strap and a bench can sense each.
+xadp p vrec_p vss ib_adp hold_sw cond_p_ad ad
+xadn n vrec_n vss ib_adn hold_sw cond_n_ad ad
 xnvc p n vss nvc
 
 * flip switches
@@ -19,7 +17,6 @@ xbank p n c1a c1b c2a c2b c3a c3b c4a c4b sw0 sw1 sw2 sw3 sw4 sw5 sw6 sw7 sw8 sw
 xbias vrec vss ib_adp ib_adn ib_ro ib_reg ib_pk bias
 xro clk_ro vrec vss ib_ro ro
 xreg vrec_reg vss vref ib_reg reg
-vsense_reg vrec vrec_reg 0
 
 * idle trigger, reset while hold is high
 xpkd p n vrec vss ib_pk hold_sw rise_p_pk rise_n_pk pkd

@@ -75,6 +75,32 @@ conducting. It ends 3.5 ms after the crossing.
      - exactly one flip, sequence_ok, v_after of the opposite sign to v_before, an onset within the run,
        and positive net charge into C_L over the whole run after the crossing
 
+Flip on the macro
+-----------------
+
+In ``signoff/solflip_core.toml`` the same bench runs as ``benches/window.py --macro --tail-us 500``
+(bench flip_macro). The block runs and the model take the leaves as before, each leaf's own extraction.
+The transistor run then takes solflip_core from signoff's netlist alone: the bench checks that the
+netlist holds exactly one solflip_core, that it instantiates no leaf (so it is the flat extraction of the
+macro), and it drops the testbench body's own include of ``cells/solflip.spice`` from the deck. In the
+whole-IP configuration it checks the opposite, that the netlist holds no solflip_core, because ngspice
+keeps the first definition of a subcircuit and an extraction there would quietly replace the schematic.
+
+The run stops 500 us after the end of the flip that the model predicts (its flip_end_us, from the
+crossing to the fall of hold), because the row judges the flip alone. The flip's figures follow the
+window's rules above. No q_cl_nc, onset or works is printed, and:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Rule
+   * - q_rev_nc
+     - the larger of the two diodes' reverse charge from the crossing to the end of the run, binned as in
+       the window
+   * - run_after_flip_us
+     - end of the run less the fall of hold; a flip still running at the end gives no figure at all
+
 Start
 -----
 

@@ -190,15 +190,25 @@ module model_tb;
 
     // Net charge into C_L over the 2 ms after the zero crossing that ends the next p-side conduction, as the
     // window counts it: the diodes' forward less reverse charge, less the IP's idle current (zero when a run for
-    // the flip alone leaves it out) and the load at the present vrec (+rl, open when not given).
+    // the flip alone leaves it out) and the load at the present vrec (+rl, open when not given). The end of the
+    // flip that follows the crossing sets how long a transistor run that judges the flip alone must last.
     localparam real CHARGE_SPAN_S = 2e-3;
 
     task automatic charge_after_crossing();
-        real crossing, q0, drawn;
+        real crossing, q0, drawn, flip_end;
         @(negedge model.conducting_p);
         crossing = model.t;
         q0 = model.q_forward - model.q_reversed;
+        flip_end = -1.0;
+        fork
+            begin
+                @(negedge hold);
+                flip_end = model.t - crossing;
+            end
+        join_none
         wait (model.t >= crossing + CHARGE_SPAN_S);
+        if (flip_end > 0.0)
+            $display("flip_end_us = %.3f", flip_end * 1e6);
         drawn = (model.i_idle + (model.r_load > 0.0 ? model.vrec / model.r_load : 0.0)) * CHARGE_SPAN_S;
         $display("q_diodes_2ms_nc = %.4f", (model.q_forward - model.q_reversed - q0) * 1e9);
         $display("q_cl_2ms_nc = %.4f", (model.q_forward - model.q_reversed - q0 - drawn) * 1e9);

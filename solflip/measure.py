@@ -102,43 +102,35 @@ def idle_triggers(flips, conducting):
     return count
 
 
-def window(data, vdd):
-    """Figures of one flip at a zero crossing; see doc/benches.rst for each rule."""
+def _zero_crossing(t, motional):
+    """The falling zero crossing of the motional current that ends the p-side conduction."""
+    falling = waveforms.crossings(t, motional, 0.0, -1)
+    if not falling:
+        raise WaveformError("the motional current never crosses zero falling")
+    return falling[0]
+
+
+def _flip(data, vdd, zero, figures):
+    """Figures of the first flip after the crossing: efficiency, timing and sequence. Returns the flip's
+    (start, end, V_before), or None where there is no flip."""
     t = data["time"]
     v_pn = data["v(p)"] - data["v(n)"]
     threshold = vdd / 2
     switches = {index: data[f"v(xcore.sw{index})"] for index in range(17)}
-    hold = data["v(xcore.hold_sw)"]
     current_p, current_n = data["i_adp"], data["i_adn"]
     motional = data["i(vmotional)"]
-    figures = {}
 
-    # zero crossing that ends the p-side conduction
-    falling = waveforms.crossings(t, motional, 0.0, -1)
-    if not falling:
-        raise WaveformError("the motional current never crosses zero falling")
-    zero = falling[0]
-    if zero + WINDOW_S > t[-1]:
-        raise WaveformError(f"the run ends {t[-1] - zero:g} s after the zero crossing, short of {WINDOW_S:g} s")
-
-    figures["q_cl_nc"] = waveforms.integral(t, data["i(vcl)"], zero, zero + WINDOW_S) * 1e9
-    figures["q_reg_nc"] = waveforms.integral(t, data["i_reg"], float(t[0]), float(t[-1])) * 1e9
-    reverse = {"adp": waveforms.negative_charge_binned(t, current_p, zero, zero + WINDOW_S, REVERSE_BIN_S) * 1e9,
-               "adn": waveforms.negative_charge_binned(t, current_n, zero, zero + WINDOW_S, REVERSE_BIN_S) * 1e9}
-    figures["q_rev_p_nc"], figures["q_rev_n_nc"] = reverse["adp"], reverse["adn"]
-    figures["q_rev_nc"] = waveforms.worst(reverse)[1]
     figures["overlaps"] = overlaps(t, switches, threshold)
     cycles, median, short, partial = clock_runts(t, data["v(clk)"], vdd, WINDOW_CLOCK_CYCLES)
     figures["clock_runts"] = short + partial
 
-    flips = on_intervals(t, hold, threshold)
+    flips = on_intervals(t, data["v(xcore.hold_sw)"], threshold)
     figures["flips"] = len(flips)
     conducting = on_intervals(t, data["v(cond_p)"], threshold) + on_intervals(t, data["v(cond_n)"], threshold)
     figures["idle_triggers"] = idle_triggers(flips, conducting)
     if not flips:
-        figures["works"] = 0
         figures["sequence_ok"] = 0
-        return figures
+        return None
     start, end = flips[0]
     before, after = waveforms.value_at(t, v_pn, start), waveforms.value_at(t, v_pn, end)
     figures["v_before_v"], figures["v_after_v"] = before, after
@@ -162,17 +154,63 @@ def window(data, vdd):
     figures["clock_khz"] = 1e-3 / period if period == period else 0.0
     figures["sequence_ok"] = int(in_order and timing_ok and held_off and not outside)
     figures["held_off"] = int(held_off)
+    return start, end, before
+
+
+def _reverse_charge(data, zero, until, figures):
+    """Each diode's reverse charge from the crossing on, and the larger of the two."""
+    t = data["time"]
+    reverse = {"adp": waveforms.negative_charge_binned(t, data["i_adp"], zero, until, REVERSE_BIN_S) * 1e9,
+               "adn": waveforms.negative_charge_binned(t, data["i_adn"], zero, until, REVERSE_BIN_S) * 1e9}
+    figures["q_rev_p_nc"], figures["q_rev_n_nc"] = reverse["adp"], reverse["adn"]
+    figures["q_rev_nc"] = waveforms.worst(reverse)[1]
+
+
+def window(data, vdd):
+    """Figures of one flip at a zero crossing; see doc/benches.rst for each rule."""
+    t = data["time"]
+    zero = _zero_crossing(t, data["i(vmotional)"])
+    if zero + WINDOW_S > t[-1]:
+        raise WaveformError(f"the run ends {t[-1] - zero:g} s after the zero crossing, short of {WINDOW_S:g} s")
+
+    figures = {"q_cl_nc": waveforms.integral(t, data["i(vcl)"], zero, zero + WINDOW_S) * 1e9,
+               "q_reg_nc": waveforms.integral(t, data["i_reg"], float(t[0]), float(t[-1])) * 1e9}
+    _reverse_charge(data, zero, zero + WINDOW_S, figures)
+    flip = _flip(data, vdd, zero, figures)
+    if flip is None:
+        figures["works"] = 0
+        return figures
+    start, end, before = flip
 
     # conduction through the other diode after the flip
-    other = current_n if before > 0 else current_p
+    other = data["i_adn"] if before > 0 else data["i_adp"]
     onset = sustained_onset(t, other, end)
-    reversed_polarity = after * before < 0
+    reversed_polarity = figures["v_after_v"] * before < 0
     if onset:
         figures["onset_ms"] = (onset[0] - zero) * 1e3
         figures["vrec_onset_v"] = waveforms.value_at(t, data["v(vrec)"], onset[0])
     net = waveforms.integral(t, data["i(vcl)"], zero, float(t[-1])) * 1e9
     figures["q_window_nc"] = net
-    figures["works"] = int(len(flips) == 1 and figures["sequence_ok"] == 1 and reversed_polarity and bool(onset) and net > 0)
+    figures["works"] = int(figures["flips"] == 1 and figures["sequence_ok"] == 1 and reversed_polarity and bool(onset)
+                           and net > 0)
+    return figures
+
+
+def flip_alone(data, vdd):
+    """Figures of one flip on a run that stops shortly after it: the flip's own figures, and reverse charge
+    from the crossing to the run's end. A flip still running at the end gives no efficiency."""
+    t = data["time"]
+    zero = _zero_crossing(t, data["i(vmotional)"])
+    figures = {}
+    _reverse_charge(data, zero, float(t[-1]), figures)
+    figures["run_after_zero_us"] = (float(t[-1]) - zero) * 1e6
+    flip = _flip(data, vdd, zero, figures)
+    if flip is None:
+        return figures
+    start, end, _ = flip
+    if end >= float(t[-1]):
+        raise WaveformError(f"the flip from {start * 1e6:.1f} us is still running when the run ends")
+    figures["run_after_flip_us"] = (float(t[-1]) - end) * 1e6
     return figures
 
 

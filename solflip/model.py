@@ -112,11 +112,12 @@ def run_deck(name, deck, folder, header, netlist, overrides=None, local=None, pa
     return read_figures(run_text(name, text, folder), name)
 
 
-def block_runs(folder, header, netlist, leave_out=(), jobs=3):
-    """The block runs of BLOCK_RUNS at the corner of the header, a few at a time, but those in leave_out."""
+def block_runs(folder, header, netlist, leave_out=(), jobs=3, local=None):
+    """The block runs of BLOCK_RUNS at the corner of the header, a few at a time, but those in leave_out.
+    local stands for files that the decks include, as in inlined()."""
     chosen = {name: run for name, run in BLOCK_RUNS.items() if name not in leave_out}
     with ThreadPoolExecutor(max_workers=jobs) as pool:
-        runs = {name: pool.submit(run_deck, name, deck, folder / name, header, netlist, overrides)
+        runs = {name: pool.submit(run_deck, name, deck, folder / name, header, netlist, overrides, local)
                 for name, (deck, overrides) in chosen.items()}
         return {name: run.result() for name, run in runs.items()}
 

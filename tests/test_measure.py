@@ -151,6 +151,35 @@ def test_window_prints_both_flip_efficiencies():
     assert figures["flip_eff_net_pct"] == pytest.approx(64.67, abs=0.05)
 
 
+def one_flip_window(stop):
+    """The flip of test_window_prints_both_flip_efficiencies from 1.0 to 1.3 ms, on a run that stops at stop,
+    with a reverse pulse of 0.8 nC through the n-side diode at 1.35 ms."""
+    time = np.linspace(0, stop, int(round(stop / 1e-7)) + 1)
+    data = synthetic_window(0.0, 0.0)
+    data = {name: np.interp(time, data["time"], values) for name, values in data.items()}
+    data["time"] = time
+    data["v(xcore.hold_sw)"] = np.where((time >= 1.0e-3) & (time < 1.3e-3), 1.5, 0.0)
+    data["v(p)"] = np.where(time < 1.0e-3, 1.5, np.where(time < 1.3e-3, 1.5 - (time - 1.0e-3) / 0.3e-3 * 2.5, 0.0))
+    data["v(n)"] = np.where(time < 1.3e-3, 0.0, 1.0)
+    data["i(vmotional)"] = np.where(time < 0.5e-3, 10e-6, -10e-6)
+    data["i_adn"] = np.where((time >= 1.35e-3) & (time < 1.45e-3), -8e-6, 0.0)
+    return data
+
+
+def test_flip_alone_takes_the_flip_and_the_reverse_charge_to_the_end():
+    figures = measure.flip_alone(one_flip_window(1.8e-3), vdd=1.5)
+    assert figures["flip_eff_pct"] == pytest.approx(66.67, abs=0.05)
+    assert figures["run_after_flip_us"] == pytest.approx(500, abs=0.5)
+    assert figures["trigger_lag_us"] == pytest.approx(500, abs=0.5)
+    assert figures["q_rev_nc"] == pytest.approx(0.8, rel=0.02)
+    assert "works" not in figures and "q_cl_nc" not in figures
+
+
+def test_flip_alone_refuses_a_run_that_ends_inside_the_flip():
+    with pytest.raises(WaveformError, match="still running"):
+        measure.flip_alone(one_flip_window(1.2e-3), vdd=1.5)
+
+
 # idle triggers
 
 @pytest.mark.parametrize("conducting, count", [

@@ -48,3 +48,14 @@ fast_hot   0       0.668
 
 Figures from CI's run of ``signoff run signoff/solflip.toml`` on the schematics, with the peak detector
 in place.
+
+Element order
+-------------
+
+When the diodes' outputs and the regulator left solflip_core on pins of their own, their zero-volt sense
+sources moved from inside the core to the testbench. Written ahead of the core's instance, the same
+circuit ran for over 20 minutes of CPU at typical without finishing, against 4 minutes before. Written
+right after it, where the core's expansion had held them, the run took 3 min 56 s and read 0.37485 uW
+with no edge, the figure of Run G (``signoff sim signoff/solflip.toml quiescent --corner typical``,
+outside CI). KLU's pivots follow the element order, and this bench, with its kit-cell latches at a 100 ns
+step, is sensitive to them. The whole-IP decks keep the sources after the core as well.

@@ -27,7 +27,10 @@ that moved hold, the co-simulator had advanced 0.5 ns past the time point that t
 accepted, and ngspice counts the message as an error, which voids the run. Declaring the model
 irreversible alone did not help, and longer bridge delays made it worse (42 messages). With the
 sequencer's outputs 10 ns behind the clock edge (d_cosim delay) the fast_hot run was clean, and so
-were all runs of the CI that followed.
+were all runs of the CI that followed. The first window on the extracted macro at fast_hot then met one
+reversal of 0.47 ns at 748 us, inside the flip, after the run had reached its end. With the outputs 30 ns
+behind the edge the same deck ran clean (5.3 min of CPU) and read 67.27 % with the sequence in order, so
+every whole-IP bench now takes 30 ns, still far inside the 4 us half-period of the clock.
 
 Early flip in the start bench
 -----------------------------
@@ -83,3 +86,22 @@ run on commit 1de2064, the seven windows read within 0.17 nC and 0.01 points of 
 first flip within 10 us, and the idle draw at typical 213.72 nA against 213.78 nA without bypass. The
 largest move is the loaded charge at slow_cold, from −8.19 to −8.35 nC, which is the pending row. The quiescent and ro benches take KLU
 without bypass: with bypass the quiescent power read 0.706 uW at fast_hot against 0.681 uW.
+
+The window on the macro
+-----------------------
+
+Under ``signoff/solflip_core.toml`` the bench runs as ``benches/window.py --macro --tail-us 500`` and must
+simulate the macro's extraction. signoff puts the extracted solflip_core in the run's netlist
+(``cells.spice``), and ngspice keeps the first definition of a subcircuit, so a deck that also read
+``cells/solflip.spice`` would still run the extraction, but only by that rule. The bench does not lean on
+it. With ``--macro`` it requires exactly one solflip_core in the netlist, requires that it instantiates
+no leaf (a flat extraction holds kit devices and capacitors only), and takes the testbench body's include
+of ``cells/solflip.spice`` out of the deck. Without ``--macro`` it requires that the netlist holds no
+solflip_core. In the run folder of the first macro run at typical, ``cells.spice`` holds one flat
+solflip_core of 883 kit devices and the wiring capacitors, and ``window.sp`` no other definition of it.
+
+The first macro run stopped in its idle block run at 2 ns ("Timestep too small", under KLU), where the
+Sparse solver ran it and read 220 nA against 212 nA on the leaves. The idle run feeds only the model's
+net charge, which a run of the flip alone does not compare, so the macro's bench leaves it out, as both
+leave out the regulator's run. The macro's own window runs under KLU (5.4 min of CPU at typical against
+about 7 with Sparse, outside CI).
