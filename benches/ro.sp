@@ -14,8 +14,9 @@ vib ibro ib 0
 
 xdut clk vr 0 ib ro
 
-* 500 cycles after start-up down to 72 kHz, below the slowest crossing (80.8 kHz)
-.param ro_span = 7m
+* 500 cycles after start-up down to the 80 kHz floor, 14% below the slowest case of the corners,
+* crossings and mismatch samples (91.5 kHz, a slow_cold sample)
+.param ro_span = 6.3m
 .csparam ro_stop = {ro_span}
 
 * Damped trapezoidal rule: undamped, at the 50 ns step the buffer's output rang from point to point

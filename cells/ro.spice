@@ -2,7 +2,7 @@
 
 .subckt ro clk vrec vss ib
 
-* Bias, 20 nA in, 10 nA a stage
+* Bias, 20 nA in, 10 nA to the p side
 * l=4 units at 10 nA/um sit at gm/ID 23 (NMOS) and 17 (PMOS) in
 * tools/tables/*_01v8_tt.csv, deep enough in weak inversion for 0.3 V headroom.
 xmb1a ib ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
@@ -10,29 +10,37 @@ xmb1b ib ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 as=0.29 ad=0.29 ps=2.58
 xmb2 pb ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xmb3 pb pb vrec vrec sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
-* Ring, five starved inverters
-* Minimum-width l=1.4 inverters set about 5 fF a node, which with 10 nA
-* gives the 125 kHz at 1.5 V.
-xsp1 sp1 pb vrec vrec sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xip1 r1 r5 sp1 vrec sky130_fd_pr__pfet_01v8 w=0.42 l=1.4 nf=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
-xin1 r1 r5 sn1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.4 nf=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
-xsn1 sn1 ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xsp2 sp2 pb vrec vrec sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xip2 r2 r1 sp2 vrec sky130_fd_pr__pfet_01v8 w=0.42 l=1.4 nf=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
-xin2 r2 r1 sn2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.4 nf=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
-xsn2 sn2 ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xsp3 sp3 pb vrec vrec sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xip3 r3 r2 sp3 vrec sky130_fd_pr__pfet_01v8 w=0.42 l=1.4 nf=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
-xin3 r3 r2 sn3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.4 nf=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
-xsn3 sn3 ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xsp4 sp4 pb vrec vrec sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xip4 r4 r3 sp4 vrec sky130_fd_pr__pfet_01v8 w=0.42 l=1.4 nf=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
-xin4 r4 r3 sn4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.4 nf=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
-xsn4 sn4 ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xsp5 sp5 pb vrec vrec sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xip5 r5 r4 sp5 vrec sky130_fd_pr__pfet_01v8 w=0.42 l=1.4 nf=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
-xin5 r5 r4 sn5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.4 nf=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
-xsn5 sn5 ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+* Ring, five starved inverters, sized on the extraction for 125 kHz at typical
+* xsp: 0.42 um strips at l=3 carry about 16 nA at typical (39 nA/um, gm/ID 16,
+*   a DC run; narrow strips carry more per um than the W=1 table), three times
+*   the n side. With the p side the stronger, the fast 1.8 V crossing runs at
+*   0.57 of the fast 1.2 V one, against 0.39 with both sides at 10 nA.
+* xip: plain l=1, since low-Vt p switches ran the slow 1.2 V corners far
+*   faster than the 1.8 V ones.
+* xin: low-Vt l=0.5, the least gate charge on a ring node, and the narrower
+*   spread between 1.2 and 1.8 V of the two thresholds.
+* xsn: 0.42 um at l=4 like the reference, about 6 nA at typical (14 nA/um,
+*   gm/ID 23).
+xsp1 sp1 pb vrec vrec sky130_fd_pr__pfet_01v8 w=0.42 l=3 nf=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xip1 r1 r5 sp1 vrec sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xin1 r1 r5 sn1 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 nf=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xsn1 sn1 ib vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xsp2 sp2 pb vrec vrec sky130_fd_pr__pfet_01v8 w=0.42 l=3 nf=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xip2 r2 r1 sp2 vrec sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xin2 r2 r1 sn2 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 nf=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xsn2 sn2 ib vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xsp3 sp3 pb vrec vrec sky130_fd_pr__pfet_01v8 w=0.42 l=3 nf=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xip3 r3 r2 sp3 vrec sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xin3 r3 r2 sn3 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 nf=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xsn3 sn3 ib vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xsp4 sp4 pb vrec vrec sky130_fd_pr__pfet_01v8 w=0.42 l=3 nf=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xip4 r4 r3 sp4 vrec sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xin4 r4 r3 sn4 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 nf=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xsn4 sn4 ib vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xsp5 sp5 pb vrec vrec sky130_fd_pr__pfet_01v8 w=0.42 l=3 nf=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xip5 r5 r4 sp5 vrec sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xin5 r5 r4 sn5 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 nf=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xsn5 sn5 ib vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
 
 * Schmitt trigger
 * A starved inverter (20 nA) drives a, and a starved latch (b with a 10 nA

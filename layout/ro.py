@@ -8,6 +8,10 @@ SPINES = ["vss", "pb", "vrec"]
 # ring stages by column: every hop spans one or two columns
 RING = [3, 4, 2, 5, 1]
 DRAIN_SHIFT = 0.4
+# ring lengths as in cells/ro.spice: the switches (the n ones low-Vt) and the p sources
+RING_L = {"n": 0.5, "p": 1.0}
+RING_P_SOURCE_L = 3.0
+SWITCH_ROW_L = 1.0      # the tallest gate in either switch row (the Schmitt's)
 
 
 def packed_channel(d, y, order, rising, falling, spine_x, reach=None, above=None):
@@ -88,12 +92,12 @@ def draw():
     gate_y = y + SD
     sources = [(col(0), 1.0, "vss", "ib", "xmb1a"), (col(1), 1.0, "vss", "ib", "xmb1b"),
                (col(2), 1.0, "vss", "pb", "xmb2")]
-    sources += [(col(stage_col[k]), 1.0, "vss", f"sn{k}", f"xsn{k}") for k in range(1, 6)]
     sources += [(col(8), 1.0, "vss", "san", "xsna1"), (col(9), 1.0, "vss", "san", "xsna2"),
                 (col(10), 1.0, "vss", "sbn", "xsnb1"), (col(11), 1.0, "vss", "sbn", "xsnb2"),
                 (col(12), 1.0, "vss", "skn", "xsnk")]
     sources = [(x - 0.5, w, s, dr, role) for x, w, s, dr, role in sources]
-    sources.append((driver_left, 10.0, "vss", "scn", "xsnc"))
+    sources += [(col(stage_col[k]) - 0.21, 0.42, "vss", f"sn{k}", f"xsn{k}") for k in range(1, 6)]
+    sources = sorted(sources) + [(driver_left, 10.0, "vss", "scn", "xsnc")]
     d.strips("xn_dummy_left", 0.0, gate_y, 4.0, [(col(-1) - 0.5, 1.0, "vss", "vss", "dummy")], "vss", "n",
              ("left",), dummy=True)
     d.strips("xn", 0.0, gate_y, 4.0, sources, "ib", "n", ("left",))
@@ -108,11 +112,13 @@ def draw():
 
     # nmos switches, every ring stage the same and gated from the left
     ch_a_y = row1_top + 0.3
-    switches_n = [(f"xin{k}", col(stage_col[k]), 1.4, f"sn{k}", f"r{k}", f"r{(k - 2) % 5 + 1}") for k in range(1, 6)]
+    switches_n = [(f"xin{k}", col(stage_col[k]), RING_L["n"], f"sn{k}", f"r{k}", f"r{(k - 2) % 5 + 1}")
+                  for k in range(1, 6)]
     switches_n += [("xina", col(8), 1.0, "san", "a", "r5"), ("xinb", col(10.5), 1.0, "sbn", "b", "a"),
                    ("xink", col(12), 1.0, "skn", "a", "b"), ("xinc", driver_mid, 1.0, "scn", "c", "b"),
                    ("xno", driver_mid + 4.0, 0.5, "vss", "clk", "c")]
-    switches_p = [(f"xip{k}", col(stage_col[k]), 1.4, f"r{k}", f"sp{k}", f"r{(k - 2) % 5 + 1}") for k in range(1, 6)]
+    switches_p = [(f"xip{k}", col(stage_col[k]), RING_L["p"], f"r{k}", f"sp{k}", f"r{(k - 2) % 5 + 1}")
+                  for k in range(1, 6)]
     switches_p += [("xipa", col(8), 1.0, "a", "sap", "r5"), ("xipb", col(10.5), 1.0, "b", "sbp", "a"),
                    ("xipk", col(12), 1.0, "a", "skp", "b"), ("xipc", driver_mid, 1.0, "c", "scp", "b"),
                    ("xpo", driver_mid + 4.0, 0.5, "clk", "vrec", "c")]
@@ -120,8 +126,10 @@ def draw():
 
     def switch_row(gate_y, devices, kind, dummy_net):
         for name, x, l, bottom, top, gate in devices:
-            d.strips(name, 0.0, gate_y, l, [(x - 0.21, 0.42, bottom, top, name)], gate, kind, ("left",))
-            if name[3:].isdigit():
+            ring = name[3:].isdigit()
+            d.strips(name, 0.0, gate_y, l, [(x - 0.21, 0.42, bottom, top, name)], gate, kind, ("left",),
+                     lvt=ring and kind == "n")
+            if ring:
                 # the ring output leaves halfway between its own gate pad and the next column's
                 facing = "up" if kind == "n" else "down"
                 y0 = gate_y + l + 0.025 if kind == "n" else gate_y - 0.255
@@ -131,10 +139,10 @@ def draw():
         for i, x in enumerate(ring_ends):
             name = f"x{kind}_ring_dummy{i}"
             # 1 um wide, since the drawer's gate tie does not reach the contacts of a 0.42 um strip
-            d.strips(name, 0.0, gate_y, 1.4, [(x - 0.5, 1.0, dummy_net, dummy_net, "dummy")], dummy_net, kind,
-                     ("left",), dummy=True)
+            d.strips(name, 0.0, gate_y, RING_L[kind], [(x - 0.5, 1.0, dummy_net, dummy_net, "dummy")], dummy_net,
+                     kind, ("left",), lvt=kind == "n", dummy=True)
             if kind == "p":
-                d.pin(x, gate_y + 1.4 + 0.14, "up", dummy_net, f"{name}.top")
+                d.pin(x, gate_y + RING_L[kind] + 0.14, "up", dummy_net, f"{name}.top")
         return [name for name, *_ in devices], [f"x{kind}_ring_dummy{i}" for i in range(len(ring_ends))]
 
     # channel a: sources of the nmos switches, at most three rows
@@ -143,7 +151,7 @@ def draw():
     gate_y = y + SD
     row2, row2_dummies = switch_row(gate_y, switches_n, "n", "vss")
     d.implant("n", d.diffs["n"][n_before:])
-    row2_top = gate_y + 1.4 + SD
+    row2_top = gate_y + SWITCH_ROW_L + SD
     order_a = ["ib", "sn1", "sn2", "sn3", "sn4", "sn5", "san", "sbn", "skn", "scn", "pb", "vss"]
     tracks_a, spans_a, top_a = packed_channel(
         d, ch_a_y, order_a, terminals(d, ["xn"], "up") + pads(d, ["xn"]),
@@ -157,7 +165,7 @@ def draw():
     gate_y = well_bottom + SD
     p_before = len(d.diffs["p"])
     row3, row3_dummies = switch_row(gate_y, switches_p, "p", "vrec")
-    row3_top = gate_y + 1.4 + SD
+    row3_top = gate_y + SWITCH_ROW_L + SD
     ring = [f"r{k}" for k in range(1, 6)]
     rising_b = terminals(d, row2, "up") + pads(d, row2)
     falling_b = terminals(d, row3, "down") + pads(d, row3)
@@ -176,24 +184,27 @@ def draw():
     c_rows = 3
     y = ch_c_y + 0.5 + c_rows * TRACK_PITCH + 0.3
     gate_y = y + SD
-    sources = [(col(2), 1.0, "pb", "vrec", "xmb3")]
-    sources += [(col(stage_col[k]), 1.0, f"sp{k}", "vrec", f"xsp{k}") for k in range(1, 6)]
-    sources += [(col(8), 1.0, "sap", "vrec", "xspa1"), (col(9), 1.0, "sap", "vrec", "xspa2"),
-                (col(10), 1.0, "sbp", "vrec", "xspb1"), (col(11), 1.0, "sbp", "vrec", "xspb2"),
-                (col(12), 1.0, "skp", "vrec", "xspk")]
+    # the ring's sources are shorter than the rest, so they get a gate of their own between the bias diode's
+    # and the Schmitt's
+    ring_sources = sorted((col(stage_col[k]) - 0.21, 0.42, f"sp{k}", "vrec", f"xsp{k}") for k in range(1, 6))
+    sources = [(col(8), 1.0, "sap", "vrec", "xspa1"), (col(9), 1.0, "sap", "vrec", "xspa2"),
+               (col(10), 1.0, "sbp", "vrec", "xspb1"), (col(11), 1.0, "sbp", "vrec", "xspb2"),
+               (col(12), 1.0, "skp", "vrec", "xspk")]
     sources = [(x - 0.5, w, s, dr, role) for x, w, s, dr, role in sources]
     sources.append((driver_left, 10.0, "scp", "vrec", "xspc"))
     d.strips("xp_dummy_left", 0.0, gate_y, 4.0, [(col(1) - 0.5, 1.0, "vrec", "vrec", "dummy")], "vrec", "p",
              ("left",), dummy=True)
+    d.strips("xp_bias", 0.0, gate_y, 4.0, [(col(2) - 0.5, 1.0, "pb", "vrec", "xmb3")], "pb", "p", ("left",))
+    d.strips("xp_ring", 0.0, gate_y, RING_P_SOURCE_L, ring_sources, "pb", "p", ("left",))
     d.strips("xp", 0.0, gate_y, 4.0, sources, "pb", "p", ("left",))
     d.strips("xp_dummy_right", 0.0, gate_y, 4.0, [(driver_left + 10.9, 1.0, "vrec", "vrec", "dummy")], "vrec",
              "p", ("right",), dummy=True)
-    row4 = ["xp", "xp_dummy_left", "xp_dummy_right"]
+    row4 = ["xp", "xp_bias", "xp_ring", "xp_dummy_left", "xp_dummy_right"]
     row4_top = gate_y + 4.0 + SD
     order_c = ["sp1", "sp2", "sp3", "sp4", "sp5", "sap", "sbp", "skp", "scp", "vrec", "pb"]
     tracks_c, spans_c, top_c = packed_channel(
         d, ch_c_y, order_c, terminals(d, row3 + row3_dummies, "up"),
-        terminals(d, row4, "down") + pads(d, ["xp"]), spine_x, above={"pb": "vrec"})
+        terminals(d, row4, "down") + pads(d, ["xp", "xp_bias", "xp_ring"]), spine_x, above={"pb": "vrec"})
     assert top_c <= ch_c_y + 0.5 + (c_rows - 1) * TRACK_PITCH + 0.15
 
     # well tie above the pmos sources, then the vrec channel
@@ -205,7 +216,8 @@ def draw():
     d.row_contact(tie_left, tie_right, tie_y + 0.12, tie_y + 0.29, "vrec", "down", "tie_b")
     d.implant("p", d.diffs["p"][p_before:])
     d.well(d.diffs["p"][p_before:] + [(tie_left, tie_y, tie_right, tie_y + 0.41)])
-    tracks_d, spans_d = d.channel(ch_d_y, ["vrec"], terminals(d, ["xp"], "up"), pins_of(d, ["tie_b"], "down"))
+    tracks_d, spans_d = d.channel(ch_d_y, ["vrec"], terminals(d, ["xp", "xp_bias", "xp_ring"], "up"),
+                                  pins_of(d, ["tie_b"], "down"))
 
     # tracks and spines
     channels = [(tracks0, spans0), (tracks_a, spans_a), (tracks_b, spans_b), (tracks_c, spans_c),

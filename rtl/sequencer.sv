@@ -53,9 +53,10 @@ module sequencer (
 
     // Blanking after a flip. The peak detector's hold capacitor starts empty after every flip, and where it has
     // caught up with its node, rise drops for 80 us at the typical corner while the node still rises, against
-    // the 150 us of 16 quiet cycles at 107 kHz that would start a false flip. The drop ends within 500 us of
-    // the flip at 1.5 V, and about 600 us at 1.8 V by the catch-up's slew; 127 cycles last 1.2 to 1.3 ms at the
-    // drawn ring's 95 to 108 kHz, 1.0 ms at 125 kHz and 2.0 ms at 64 kHz, and the next peak comes 5 ms later.
+    // the 128 us of 16 quiet cycles at 125 kHz that would start a false flip. The drop ends within 500 us of
+    // the flip at 1.5 V, and about 600 us at 1.8 V by the catch-up's slew; 127 cycles last 1.0 ms at the typical
+    // 125 kHz, 0.82 ms at the fastest 1.8 V clock (154 kHz), 0.66 ms at the fastest 1.2 V one (194 kHz) and
+    // 1.4 ms at the slowest (91 kHz), and the next peak comes 5 ms later.
     logic [6:0] blank;
     always_ff @(posedge clk or negedge en)
         if (!en)

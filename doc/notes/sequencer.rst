@@ -46,9 +46,24 @@ The peak detector's rise dropped in mid-rise after a flip, at the end of its hol
 was armed and 16 quiet cycles last 150 us at the drawn ring's 107 kHz. A drop a few cycles longer would
 have started a flip in mid-rise, against the current. The sequencer now ignores rise_p and rise_n for 127
 cycles after each flip, with a 7-bit down-counter loaded while hold is high; cond is not blanked. The drop
-ends within 500 us of the flip at 1.5 V and, by the catch-up's slew, about 600 us at 1.8 V, while 127
-cycles last 1.2 to 1.3 ms at the drawn ring's 95 to 108 kHz over the corners (Run G), 1.0 ms at the
-specified 125 kHz and 2.0 ms at the slowest crossing's 64 kHz, and the next peak comes 5 ms after the flip.
+ends within 500 us of the flip at 1.5 V and, by the catch-up's slew, about 600 us at 1.8 V and sooner at
+1.2 V. The next peak comes 5 ms after the flip. On the resized ring (extracted; ``signoff sim
+signoff/solflip.toml ro`` with 10 mismatch samples at each corner, and ``signoff sim
+tools/crossings/crossings.toml ro``) 127 cycles last:
+
+=========================================  =========  =========
+Case                                       Clock      127 cycles
+=========================================  =========  =========
+typical                                    125.3 kHz  1.01 ms
+fastest at 1.5 V (a typical sample)        139.9 kHz  0.91 ms
+fastest at 1.8 V (a fast_hot sample)       154.1 kHz  0.82 ms
+fastest at 1.2 V (fast_hot_low crossing)   193.5 kHz  0.66 ms
+slowest (a slow_cold sample)               91.5 kHz   1.39 ms
+=========================================  =========  =========
+
+So 127 cycles cover the drop with about 390 us to spare at 1.5 V and 220 us at 1.8 V, and by 56 us
+even if the drop at 1.2 V were as long as at 1.8 V.
+
 After reset nothing is blanked, so the start from rest is as before. Case 10 of the bench drops rise_n
 for 30 cycles inside the blanking and lets rise_p fall inside it, and expects no flip from either, then a
 flip 18 cycles after the first fall past the blanking; the sequencer as it was fails the first two. The

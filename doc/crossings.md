@@ -9,9 +9,9 @@ Each block's short benches at the corners that the specification's ranges allow 
 | ad_falling | at most 80 | -41.508 | us | fast_cold | -79.136 | -41.508 | met on the schematic |
 | ad_reverse | at most 3 | 0.037683 | nC | fast_high_rc | 0.010046 | 0.037683 | met on the schematic |
 | ad_stability | at least 45 | 73.062 | deg | slow_low_rc | 73.062 | 88.506 | met |
-| ro_frequency | at least 80, at most 200 |  | kHz |  |  |  | not measured |
-| ro_frequency_mismatch | at least 80, at most 200 |  | kHz |  |  |  | not measured |
-| ro_runts | at most 0 |  |  |  |  |  | not measured |
+| ro_frequency | at least 80, at most 200 | 193.53 | kHz | fast_hot_low | 110.15 | 193.53 | met on the schematic |
+| ro_frequency_mismatch | at least 80, at most 200 | 101.45 | kHz | fast_high_rc sample 7 | 101.45 | 118.16 | met on the schematic |
+| ro_runts | at most 0 | 0 |  | slow_hot | 0 | 0 | met on the schematic |
 | regulation | at most 3 | 0.65349 | % | fast_high_rc | 0.41168 | 0.65349 | met |
 | regulator_stability | at least 45 | 86.174 | deg | typical_cold | 86.174 | 89.294 | met |
 | bias_startup | at most 100 | 4.7191 | us | slow_hot | 2.4533 | 4.7191 | met |
@@ -22,17 +22,20 @@ Each block's short benches at the corners that the specification's ranges allow 
 | pkd_lag | at least -300, at most 100 | 36.817 | us | slow_hot | -47.863 | 36.817 | met on the schematic |
 | pkd_spurious | at most 0 | 0 |  | slow_hot | 0 | 0 | met on the schematic |
 
-| Row | slow_hot | fast_cold | fast_hot_low | slow_low_rc | fast_high_rc | typical_cold | typical_hot | fast_cold_high |
-|---|---|---|---|---|---|---|---|---|
-| ad_falling | -57.53 | -41.508 | -43.507 | -41.722 | -79.136 |  |  |  |
-| ad_reverse | 0.0100458 | 0.0109322 | 0.0142579 | 0.010396 | 0.0376829 |  |  |  |
-| ad_stability | 76.6029 | 79.2807 | 81.5109 | 73.0619 | 88.5061 |  |  |  |
-| regulation | 0.4667516 | 0.4716599 | 0.5871057 | 0.4116793 | 0.6534857 | 0.4569023 | 0.5061496 |  |
-| regulator_stability | 87.2294 | 87.0374 | 89.2941 | 86.3475 | 89.2818 | 86.1742 | 88.3019 |  |
-| bias_startup | 4.71909 | 3.56467 | 2.45328 | 4.65383 | 3.50732 |  |  |  |
-| bias_brownout | 0.0 | 0.0 | 0.0 | 0.3 | 0.0 |  |  |  |
-| loop_resistance | 47.4257 | 29.3236 | 66.3387 | 42.9391 | 28.5903 |  |  |  |
-| tg_stress | 1.25665 | 1.26099 | 1.25144 | 1.2662 | 1.84119 |  |  | 1.83836 |
-| pkd_current | 11.7248 | 10.9163 | 15.1844 | 11.4349 | 15.4129 |  |  |  |
-| pkd_lag | 36.8168 | -10.8554 | -47.863 | 1.75119 | 12.6581 |  |  |  |
-| pkd_spurious | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |  |  |  |
+| Row | slow_hot | fast_cold | fast_hot_low | slow_low_rc | fast_high_rc | fast_high_rc sample 1 | fast_high_rc sample 2 | fast_high_rc sample 3 | fast_high_rc sample 4 | fast_high_rc sample 5 | fast_high_rc sample 6 | fast_high_rc sample 7 | fast_high_rc sample 8 | fast_high_rc sample 9 | fast_high_rc sample 10 | typical_cold | typical_hot | fast_cold_high |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| ad_falling | -57.53 | -41.508 | -43.507 | -41.722 | -79.136 |  |  |  |  |  |  |  |  |  |  |  |  |  |
+| ad_reverse | 0.0100458 | 0.0109322 | 0.0142579 | 0.010396 | 0.0376829 |  |  |  |  |  |  |  |  |  |  |  |  |  |
+| ad_stability | 76.6029 | 79.2807 | 81.5109 | 73.0619 | 88.5061 |  |  |  |  |  |  |  |  |  |  |  |  |  |
+| ro_frequency | 134.2 | 168.767 | 193.525 | 134.196 | 110.151 |  |  |  |  |  |  |  |  |  |  |  |  |  |
+| ro_frequency_mismatch |  |  |  |  |  | 106.135 | 109.625 | 112.398 | 118.158 | 112.016 | 113.675 | 101.451 | 114.081 | 109.41 | 112.734 |  |  |  |
+| ro_runts | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |  |  |  |  |  |  |  |  |  |  |  |  |  |
+| regulation | 0.4667516 | 0.4716599 | 0.5871057 | 0.4116793 | 0.6534857 |  |  |  |  |  |  |  |  |  |  | 0.4569023 | 0.5061496 |  |
+| regulator_stability | 87.2294 | 87.0374 | 89.2941 | 86.3475 | 89.2818 |  |  |  |  |  |  |  |  |  |  | 86.1742 | 88.3019 |  |
+| bias_startup | 4.71909 | 3.56467 | 2.45328 | 4.65383 | 3.50732 |  |  |  |  |  |  |  |  |  |  |  |  |  |
+| bias_brownout | 0.0 | 0.0 | 0.0 | 0.3 | 0.0 |  |  |  |  |  |  |  |  |  |  |  |  |  |
+| loop_resistance | 47.4257 | 29.3236 | 66.3387 | 42.9391 | 28.5903 |  |  |  |  |  |  |  |  |  |  |  |  |  |
+| tg_stress | 1.25665 | 1.26099 | 1.25144 | 1.2662 | 1.84119 |  |  |  |  |  |  |  |  |  |  |  |  | 1.83836 |
+| pkd_current | 11.7248 | 10.9163 | 15.1844 | 11.4349 | 15.4129 |  |  |  |  |  |  |  |  |  |  |  |  |  |
+| pkd_lag | 36.8168 | -10.8554 | -47.863 | 1.75119 | 12.6581 |  |  |  |  |  |  |  |  |  |  |  |  |  |
+| pkd_spurious | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |  |  |  |  |  |  |  |  |  |  |  |  |  |
