@@ -121,6 +121,11 @@ charge that arrives during the share phases is shared with the capacitors, so ta
 V_after overstates the correction, and flip_eff_net_pct is a bookkeeping figure rather than the switch
 network's own efficiency.
 
+The same blocks at 1.2 V with R_L = 100 kOhm give −3.94 nC of net charge within 2 ms, the flip ending
+430 us after the zero crossing. The ideal-switch calculation of "Attempt 3: ideal switches and diodes"
+gives −4.09 nC for the same flip timing with vrec held, a separate check of the model's transducer,
+flip and diode bookkeeping.
+
 The window also prints the model's net charge within 2 ms beside the transistors' (model_q_cl_nc and
 q_cl_nc), and model_charge_error_nc, their distance, must be within 2 nC at every corner with R_L open
 and at 100 kOhm. Until the diode's turn-on took the current's direction, the model read 4.5 nC low at
