@@ -28,24 +28,35 @@ build/synth/sequencer.json: rtl/sequencer.sv rtl/synth.ys build/synth/sky130_fd_
 build/synth/sequencer.spice: build/synth/sequencer.json tools/sequencer_netlist.py
 	python3 tools/sequencer_netlist.py $< $@
 
-# drawn cells; the GDS is built, never committed
+# drawn cells and the macro that places them; the GDS and LEF are built, never committed
 DRAWN := ad reg bias pkd ro tg tgboost nvc
-layout: $(DRAWN:%=build/gds/%.gds)
+MACRO := solflip_core
+layout: $(DRAWN:%=build/gds/%.gds) build/gds/$(MACRO).gds build/lef/$(MACRO).lef
 
 build/gds/%.gds: layout/%.py layout/devices.py
 	python3 layout/$*.py $@
 
+build/gds/$(MACRO).gds: $(DRAWN:%=build/gds/%.gds)
+
+# the macro's abstract, written by Magic from its GDS: pins and the obstructions cut out around them
+build/lef/%.lef: build/gds/%.gds
+	mkdir -p $(@D) && rm -f $@
+	printf 'gds read %s\nload %s\nlef write %s -hide\nquit -noprompt\n' $< $* $@ | \
+		magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc > $(@D)/$*.log 2>&1
+	test -s $@
+
 # committed pictures of the layouts, drawn by KLayout's Python module
 PYTHON_EXE ?= python3
 layout-png: layout
-	for cell in $(DRAWN); do $(PYTHON_EXE) layout/png.py build/gds/$$cell.gds doc/$${cell}_layout.png || exit 1; done
+	for cell in $(DRAWN) $(MACRO); do $(PYTHON_EXE) layout/png.py build/gds/$$cell.gds doc/$${cell}_layout.png || exit 1; done
 
-# main job: the whole IP through one zero crossing at the typical corner
-# signoff sim at one corner also prints the rows stated at another, such as the slow_cold charge rows, as
-# missed, so the window's own figures decide the exit status.
-window: all
-	-signoff sim $(CONFIG) window --corner typical --out build/window
-	python3 tools/window_summary.py build/window/spec/window/typical
+# main job: the whole IP through one zero crossing at the typical corner, one window run with no row to
+# judge; the build's and signoff's own output go to build/window.log, and the window's figures decide
+window:
+	@mkdir -p build
+	@$(MAKE) -s all > build/window.log 2>&1 || { tail -n 20 build/window.log; exit 1; }
+	@signoff sim tools/window.toml window --corner typical --out build/window >> build/window.log 2>&1; \
+	python3 tools/window_summary.py build/window/spec/window/typical --log build/window.log
 
 # stock OpenROAD flow on the sequencer, figures as signoff reads them
 flow:

@@ -21,6 +21,8 @@ Every block is clean in Magic's and KLayout's DRC and matches its schematic in n
 bench in ``signoff/solflip.toml`` simulates its extraction (capacitance only). Each block also has its
 own configuration of kind analog with one row on the block alone, listed below. A drawn block has lost
 the estimated wire capacitors of its schematic, so a run with ``--schematic`` now has no wiring at all.
+The analog core macro places every leaf with the switch bank and the kit's buffers (its section is the
+last but one).
 
 .. list-table::
    :header-rows: 1
@@ -467,6 +469,154 @@ reads 9.16, 14.30 and 9.05 Ohm at typical, slow_cold and fast_hot on the extract
 14.23 and 9.08 Ohm on the schematic (``signoff sim signoff/nvc.toml nvc_clamp``, with and without
 ``--schematic``, outside CI), under the 30 Ohm limit.
 
+Analog core macro
+-----------------
+
+.. image:: solflip_core_layout.png
+   :width: 700
+
+The macro solflip_core is the cell that every whole-IP bench instantiates. ``layout/solflip_core.py`` reads
+the eight leaves' GDS files and the kit's ``sky130_fd_sc_hd__buf_1`` and ``sky130_fd_sc_hd__tapvpwrvgnd_1``
+from the kit's GDS library, places them, and draws every strap as a rectangle whose ends it takes from the
+placed leaves' pin labels. It draws no device of its own. ``make layout`` writes
+``build/gds/solflip_core.gds`` and, with Magic's ``lef write -hide``, ``build/lef/solflip_core.lef``. The
+drawer gained a few general helpers for it (placing a cell, reading its labels, via stacks between any two
+metals, pin boxes on metal 3 and 4), and the eight leaves' GDS files are unchanged by them polygon for
+polygon.
+
+Floorplan
+~~~~~~~~~
+
+From the pad edge (bottom) inwards:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Band
+     - Content
+     - Notes
+   * - 1
+     - pins p, n, c1a to c4b, vss, vrec, vrec_p, vrec_n and vrec_reg
+     - each capacitor's pins under its own group, p and n under the short, the supplies at the two ends
+   * - 2
+     - the p and n planes, then the switch bank
+     - four groups, each a pair of tgboost with their a buses face to face over the ka pin and a column of
+       two tg over the kb pin; the short between groups 2 and 3, with the NMOS pair on its straps above it;
+       groups 3 and 4 are mirror images of 1 and 2
+   * - 2, inner side
+     - driver channel
+     - the drivers' vss and vrec, and one metal 2 track for each switch drive
+   * - 3 and 4
+     - inside a substrate tie ring: reg, ad_p, pkd, ad_n and ro in one row, the bias along the inner edge
+     - pkd on the short's axis, ad_p and ad_n mirror images about it
+   * - 5
+     - the 23 buffers and seven taps in one row at the right end of the inner edge, outside the ring
+     - the logic pins above them, vref at the left end of the same edge
+
+The piezo nodes run one over the other along the whole bank, n as 12 um of metal 3 and p as 12 um of
+metal 4, so that every switch's b terminal drops straight into its own plane, in metal 3 onto n or through a
+via3 array onto p. The capacitor pins reach their switches in metal 1 and 2 under both planes. In a
+tg column the upper switch's a strap is bridged to the lower one's, and its b strap comes down to the p plane
+as a metal 4 sheet over the lower switch. The NMOS pair sits on the short's two straps, which carry p and n
+on up to the quiet row, so the pair needs no band of its own.
+
+The plan put the diodes and the NMOS pair in band 3 and pkd with the bias, reg and ro in band 4. The bias is
+a 232 um strip, wider than either side of pkd's row, so it lies along the inner edge, and the diodes share
+pkd's row instead of a band of their own. Every nA block is still inside the ring and behind the driver
+channel. The macro is 444.3 by 235.4 um, 104,559 um² (signoff's ``solflip_core.area_um2``), under the
+0.15 mm² limit and over the 0.08 mm² aim: the bias's row and its lines take 48 um of the height. A bias cut
+into shorter segments would fit in the quiet row beside reg, which would bring the macro near 444 by 187 um,
+0.083 mm². The inner row already has room for one more leaf, such as the power-good block, right of the bias
+inside the ring (about 130 by 45 um), and the quiet row has about 65 by 90 um left of reg.
+
+Pins
+~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Edge
+     - Metal
+     - Width (um)
+   * - p
+     - pad, under the short
+     - 4
+     - 3.0
+   * - n
+     - pad, under the short
+     - 3
+     - 3.0
+   * - c1a to c4a
+     - pad, under the group's tgboost pair
+     - 2
+     - 8.2
+   * - c1b to c4b
+     - pad, under the group's tg column
+     - 2
+     - 17.35
+   * - vss
+     - pad, left end
+     - 3
+     - 5.1
+   * - vrec_p, vrec_reg
+     - pad, left end
+     - 3
+     - 1.0
+   * - vrec
+     - pad, right end
+     - 3
+     - 3.9
+   * - vrec_n
+     - pad, right end
+     - 3
+     - 1.0
+   * - vref
+     - inner, left end
+     - 2
+     - 1.0
+   * - hold, s0 to s16, clk, cond_p, cond_n, rise_p, rise_n
+     - inner, over the buffers
+     - 2
+     - 1.0
+
+Supplies and wiring
+~~~~~~~~~~~~~~~~~~~
+
+The vss and vrec pins are bars that join two straps each. One pair (qvss and qvrec) feeds the quiet blocks:
+it rises at the macro's ends and runs as metal 4 lines across the quiet row and under the bias. The other
+(dvss and dvrec) feeds the switch drivers in the channel and climbs the right edge to the buffers' rails. The
+two meet only in the pin bars, so no driver or buffer edge current flows in a strap that feeds a
+comparator, pkd or the bias. The NMOS pair's vss, which returns the rectified current, joins the driver vss.
+The tie ring is drawn with the drawer's ties and has its own strap down to the vss bar. The diodes' outputs
+and the regulator's supply leave on vrec_p, vrec_n and vrec_reg straps of their own.
+
+Every strap between leaves is metal 3 where it runs up or down and metal 4 where it runs across, with a via
+stack on the leaf's metal 2 pin track. Over pkd, metal 3 rises only in the gap between its two capacitors,
+at least 1.34 um from each. Every switch pin rises to its channel track in metal 3, or in metal 2 for a tg's
+vss where no cell lies above it. The lower tg of a column and the short have a cell above them, so their en
+and vss first jog sideways in metal 2 in the gap, and their vrec shares the upper cell's vrec line. The
+buffers' inputs from the sequencer and their sensed outputs go up in metal 2 to the inner edge, and the
+switch drives go down in metal 3 to the channel. Each internal net hold_sw and sw0 to sw16 also carries its
+schematic name as a text label on its strap.
+
+Checks
+~~~~~~
+
+``signoff/solflip_core.toml`` lists the macro with its layout, its schematic (``cells/solflip.spice`` with
+``cells/tgbank.spice`` and the leaves' files) and its LEF. DRC (Magic and KLayout), LVS, extraction and
+the LEF check pass. Magic extracts 7,873 fF of wiring (``solflip_core.wiring_fF``), where the leaves
+extracted alone add up to 5,936 fF. Of the nets that the macro's straps join, p and n carry the most, with
+527 fF between them, mostly from plane to plane, which is nothing beside the piezo's 100 nF. Both figures
+are from ``signoff run signoff/solflip_core.toml --only drc,lvs,pex,lef`` on the layout described here
+(extracted, capacitance only), not yet from a CI run. ``signoff extract signoff/solflip_core.toml
+solflip_core`` writes a flat netlist with the schematic's port order, and
+hold_sw and sw0 to sw16 keep their names in it.
+
+The planted fault ``tests/faults/solflip_core_column_unbridged.patch`` leaves out the bridge between the a
+straps of each tg column, so that the upper switches xs4, xs8, xs12 and xs16 lose their capacitor pins,
+which LVS must catch.
+
 Resistance of the capacitor loops
 ---------------------------------
 
@@ -488,7 +638,7 @@ and a capacitor's two pins. The budget is 10 Ohm a loop, pins included.
      - 0.33 and 0.34
    * - tgboost: a and b buses to the top edge
      - 1.46
-     - 0.95 and 0.51, if the macro taps them at the top
+     - 0.95 and 0.51; the macro taps them at that end
    * - tgboost: diffusion contacts
      - 3.0
      - 29 a column at 185 Ohm, 8 fingers
@@ -498,20 +648,75 @@ and a capacitor's two pins. The budget is 10 Ohm a loop, pins included.
    * - tg: diffusion contacts
      - 1.6
      - about 0.8 a side
-   * - drawn so far
+   * - leaves
      - 7.1 to 7.4
      -
-   * - p and n straps and the capacitor's two pins in the macro
-     - not drawn
-     - 2.6 to 2.9 left in the budget
+   * - macro: the capacitor's two pins and their straps
+     - 0.24
+     - ka 0.14 (metal 1 and 2, 8.2 um wide and 13.5 um long, into one a bus), kb 0.10
+   * - macro: the tgboost's b into its plane
+     - 0.01 or 0.15
+     - into n in metal 3; into p through 40 via3 cuts (0.09) and 4 um of metal 4, 2.3 um wide (0.07)
+   * - macro: the tg's b into its plane
+     - 0.01 or 0.11
+     - the lower tg into n in metal 3; the upper one into p through its via3 array (0.01) and the metal 4
+       sheet over the lower tg (0.10)
+   * - macro: the upper tg's a to the kb strap
+     - 0 or 0.25
+     - the bridge (0.02) and the lower tg's a strap end to end (0.23)
+   * - macro: p and n planes with their pins
+     - 0.35 to 1.19
+     - 12 um wide from the switch's b to the pin, and 0.02 for each pin's tab
+
+Per loop, with the leaves at the top of their range:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Loop
+     - Planes and pins (Ohm)
+     - Rest of the macro (Ohm)
+     - Macro (Ohm)
+     - Counted total (Ohm)
+   * - C1 and C4, share (ka to p, kb to n)
+     - 1.19
+     - 0.40
+     - 1.59
+     - 9.0
+   * - C1 and C4, return (ka to n, kb to p)
+     - 1.15
+     - 0.61
+     - 1.76
+     - 9.2
+   * - C2 and C3, share
+     - 0.39
+     - 0.40
+     - 0.79
+     - 8.2
+   * - C2 and C3, return
+     - 0.35
+     - 0.61
+     - 0.96
+     - 8.4
+
+The macro takes at most 1.76 Ohm a loop, inside its 2.6 Ohm, and the worst counted total is 9.2 Ohm, under
+the 10 Ohm budget. A strap is counted as its length over its width at the sheet resistance of its metals in
+parallel (metal 1 and 2 at 0.125, metal 3 and 4 at 0.047 Ohm/sq), a plane as a 12 um strap from the switch's
+b to the pin's tab, so the current is taken to spread over the plane's width, and a via array as its cuts in
+parallel (3.41 Ohm a via2 or via3 cut). The outer groups' loops are the longest, since their switches sit up
+to 185 um from the p and n pins.
 
 The diffusion contacts are in neither the kit's transistor model nor the extraction, so the simulated
-loops miss all of these 7.4 Ohm. The loops bench puts 5 Ohm on each capacitor terminal (10 Ohm a loop),
-the larger of that figure and the drawn 7.4 Ohm, and keeps it until the macro's straps and pins are
-drawn and counted. The NMOS pair is not in the loops. Its own metal is 0.55 Ohm a side.
+loops miss all of these 8.2 to 9.2 Ohm. The loops bench puts 5 Ohm on each capacitor terminal (10 Ohm a
+loop), which stays larger than every counted total. The NMOS pair is not in the loops. Its own metal is
+0.55 Ohm a side.
 
 The narrowest metal that carries the current at a share's 7.5 mA peak is a switch column: 1.46 mA/um in
 tg's metal 1 and metal 2 columns and 1.58 mA/um in tgboost's, against the kit's 2.8 mA/um DC average at
 90 C (6.1 mA/um RMS). tgboost's metal 2 straps carry 1.79 mA/um and its b bus 3.26 mA/um of metal 3
-against 6.8 mA/um. The peak decays in a few microseconds once a flip, so the averages that these limits
+against 6.8 mA/um. In the macro the narrowest metal on a share's path is a tgboost's b where it drops into
+its plane, 2.3 um of metal 3 or 4 at 3.26 mA/um against 6.8 mA/um, with 0.19 mA on each of its 40 via3 cuts
+against 0.48 mA. Where the ka strap meets an a bus, 3.6 um of metal 2 carry 2.1 mA/um, the kb strap meets
+the tg's a strap in 3 um of metal 1 and 2 (1.25 mA/um each), the pin tabs of p and n carry 2.5 mA/um and the
+planes 0.63 mA/um. The peak decays in a few microseconds once a flip, so the averages that these limits
 bound are far lower.

@@ -1,5 +1,5 @@
 """Solflip device drawer: shapes, contacts, ties, devices and straight metal 2 tracks in gdstk, shared by the
-block scripts in layout/."""
+block scripts in layout/, and the placing of whole cells for the macro."""
 import argparse
 import math
 import pathlib
@@ -14,7 +14,10 @@ LAYER = {
     "met2": (69, 20), "met2_label": (69, 5), "met2_pin": (69, 16), "nsdm": (93, 44),
     "psdm": (94, 20), "lvtn": (125, 44), "via2": (69, 44), "met3": (70, 20), "via3": (70, 44),
     "met4": (71, 20), "capm": (89, 44), "polyres": (66, 13), "rpm": (86, 20),
+    "met3_label": (70, 5), "met3_pin": (70, 16), "met4_label": (71, 5), "met4_pin": (71, 16),
 }
+METALS = ["met1", "met2", "met3", "met4"]
+LABEL_LAYERS = {(67, 5), (68, 5), (69, 5), (70, 5), (71, 5)}
 
 # rule values, um
 CONTACT = 0.17
@@ -374,6 +377,91 @@ class Drawing:
         for cut, size, space, inset in cuts[:len(metals) - 1]:
             self.squares(cut, x0 + inset, x1 - inset, y0 + inset, y1 - inset, space, size)
 
+    # placed cells and the straps between their pins
+    def place(self, cell, x, y, rotation=0, mirror=False, origin=False):
+        """A reference to cell, mirrored about the x axis when mirror and then turned by rotation degrees,
+        whose bounding box has its lower left corner at (x, y), or whose origin is there (a row cell)."""
+        ref = gdstk.Reference(cell, (0, 0), rotation=math.radians(rotation), x_reflection=mirror)
+        bx, by = (0, 0) if origin else ref.bounding_box()[0]
+        ref.origin = (snap(x - bx), snap(y - by))
+        self.cell.add(ref)
+        return Placed(ref)
+
+    def cut_box(self, x0, y0, x1, y1, bottom, top):
+        """The box on every metal from bottom to top, each pair joined by a full via array."""
+        cuts = {"met1": ("via", VIA, 0.17, 0.085), "met2": ("via2", VIA2, 0.2, 0.085),
+                "met3": ("via3", VIA2, 0.2, 0.09)}
+        metals = METALS[METALS.index(bottom):METALS.index(top) + 1]
+        for layer in metals:
+            self.rect(layer, x0, y0, x1, y1)
+        for layer in metals[:-1]:
+            cut, size, space, inset = cuts[layer]
+            self.squares(cut, x0 + inset, x1 - inset, y0 + inset, y1 - inset, space, size)
+
+    def pin_box(self, net, layer, x0, y0, x1, y1):
+        """A port: the metal, its pin shape and the label at its centre."""
+        self.rect(layer, x0, y0, x1, y1)
+        self.rect(f"{layer}_pin", x0, y0, x1, y1)
+        number, datatype = LAYER[f"{layer}_label"]
+        self.cell.add(gdstk.Label(net, (snap((x0 + x1) / 2), snap((y0 + y1) / 2)), layer=number,
+                                  texttype=datatype))
+
+
+class Placed:
+    """A placed reference with its cell's labels moved along: pins maps a net to its (x, y, metal) points."""
+
+    def __init__(self, ref):
+        self.ref = ref
+        (x0, y0), (x1, y1) = ref.bounding_box()
+        self.box = (snap(x0), snap(y0), snap(x1), snap(y1))
+        self.pins = {}
+        self.local = {}
+        for label in ref.cell.labels:
+            if (label.layer, label.texttype) in LABEL_LAYERS:
+                layer = "li" if label.layer == 67 else METALS[label.layer - 68]
+                self.pins.setdefault(label.text, []).append(self.point(*label.origin) + (layer,))
+                self.local.setdefault(label.text, label.origin)
+
+    def point(self, x, y):
+        """A point of the cell where the reference puts it."""
+        if self.ref.x_reflection:
+            y = -y
+        c, s = round(math.cos(self.ref.rotation)), round(math.sin(self.ref.rotation))
+        ox, oy = self.ref.origin
+        return snap(x * c - y * s + ox), snap(x * s + y * c + oy)
+
+    def pin(self, net):
+        """The point of the net's first label."""
+        x, y, _ = self.pins[net][0]
+        return x, y
+
+    def along(self, net, dx):
+        """The point dx along the cell's own x axis from the net's first label."""
+        x, y = self.local[net]
+        return self.point(x + dx, y)
+
+    def shape(self, net, layer=None):
+        """The bounding box, where the reference puts it, of the cell's polygon on layer (the label's metal by
+        default) under the net's first label."""
+        label_layer = self.pins[net][0][2]
+        number, datatype = LAYER[layer or label_layer]
+        local = self.local[net]
+        for polygon in self.ref.cell.get_polygons(layer=number, datatype=datatype):
+            if polygon.contain(local):
+                (x0, y0), (x1, y1) = polygon.bounding_box()
+                xa, ya = self.point(x0, y0)
+                xb, yb = self.point(x1, y1)
+                return min(xa, xb), min(ya, yb), max(xa, xb), max(ya, yb)
+        raise SystemExit(f"no {layer or label_layer} under the label {net} of {self.ref.cell.name}")
+
+
+def read_cell(path, name=None):
+    """The top cell of a GDS file, or the one called name."""
+    library = gdstk.read_gds(str(path))
+    if name is None:
+        return library.top_level()[0]
+    return next(cell for cell in library.cells if cell.name == name)
+
 
 def pins_of(drawing, owners_prefix, direction):
     return [p for p in drawing.pins if p[2] == direction and p[4].split(".")[0] in owners_prefix]
@@ -402,7 +490,7 @@ def tracks_and_spines(drawing, channels, order, spine_right):
 
 def write(drawing, path):
     library = gdstk.Library("solflip", unit=1e-6, precision=1e-9)
-    library.add(drawing.cell)
+    library.add(drawing.cell, *drawing.cell.dependencies(True))
     pathlib.Path(path).parent.mkdir(parents=True, exist_ok=True)
     library.write_gds(path)
 

@@ -22,8 +22,8 @@ SOURCES = {
 }
 DRAWN_DEFAULT = "transistors, drawn blocks extracted"
 # configurations in the order of the tables, with a label after each row's name
-CONFIGURATIONS = [("solflip", ""), ("ad", " (ad alone)"), ("reg", " (reg alone)"), ("bias", " (bias alone)"),
-                  ("pkd", " (pkd alone)"), ("ro", " (ro alone)"), ("tg", " (tg alone)"),
+CONFIGURATIONS = [("solflip", ""), ("solflip_core", " (macro)"), ("ad", " (ad alone)"), ("reg", " (reg alone)"),
+                  ("bias", " (bias alone)"), ("pkd", " (pkd alone)"), ("ro", " (ro alone)"), ("tg", " (tg alone)"),
                   ("tgboost", " (tgboost alone)"), ("nvc", " (nvc alone)")]
 
 
