@@ -417,3 +417,100 @@ independent calculation.
        0.5 ms at 1.5 V (about 0.6 ms at 1.8 V, estimated from its slew); the peak detector is unchanged (doc/notes/pkd.rst,
        doc/notes/sequencer.rst)
      - sequencer_bench, case 10; the window's waveforms at typical
+
+Findings before the macro and the modes
+---------------------------------------
+
+With every leaf drawn and extracted, the landed design was run on a clean clone (CI green in 1327 s on 8
+cores, 156.6 minutes of core time) and the plan's sections on the macro and the modes were read against
+the landed netlists and benches. Findings 45, 47, 48 and 50 concern power-good and cold start, which are
+built next, so their lines give the fix that they will take.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 30 8 22 14
+
+   * - #
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 43
+     - The out-of-reach records could not be read
+     - signoff reads a locked row's out_of_reach as the names of three record files, and stopped the loaded
+       charge row with 'there is no file', because the lock held three sentences
+     - medium
+     - The lock names doc/notes/charge_loaded/attempt_1.rst to attempt_3.rst, one file an attempt. The third
+       holds our own ideal-switch calculation (``python3 -m solflip.ideal_charge``, run by a test) beside
+       the ideal-block model rerun with the diode fixed
+     - charge_into_cl_slow_loaded, noted by signoff as out of reach and listed in signoff/pending
+   * - 44
+     - The drawn ring ran slow
+     - 107.5 kHz at typical against 125 kHz, and 70.5 kHz (64.0 to 78.8 kHz over 10 mismatch samples) at
+       the ff, high-passives crossing against the 80 kHz floor, because the drawn ring nodes carry 2.8 to
+       3.9 fF of wiring where 2 fF was estimated
+     - medium
+     - RING_FIX
+     - ro_frequency, ro_frequency_mismatch, ro_frequency_drawn, the crossings (doc/crossings.md)
+   * - 45
+     - Power-good's first threshold window suited neither the switches nor a loaded bridge
+     - With vth_on at 1.00 V and 50 mV of hysteresis, flips run at 0.95 V at slow_cold, where the ka
+       switch's gate sits at the slow threshold; with vth_on near 1.19 V and R_L = 100 kOhm the bridge
+       alone stalls near 1.13 V and pg never rises
+     - high
+     - Mended with power-good, which is built next: vth_off 1.05 to 1.18 V, vth_on 80 mV above it and at
+       most 1.40 V, the load off while pg is low, and a window at 1.05 V at the slow corner
+     - pg's own bench and the 1.05 V window, once pg is built
+   * - 46
+     - The extracted macro could pass neither LVS nor its window
+     - solflip_core held three zero-volt sense sources, which LVS refuses and the flat extraction loses, and
+       the deck's own include of cells/solflip.spice could stand in for the extraction
+     - high
+     - The diodes' outputs and the regulator leave the core on vrec_p, vrec_n and vrec_reg, joined to vrec
+       at C_L in the benches through their sense sources. Under the macro's configuration the window
+       takes solflip_core from signoff's netlist alone and checks that it is one flat extraction; under
+       the whole-IP configuration it checks that the netlist holds none (doc/benches.rst)
+     - solflip_core.toml: lvs and flip_efficiency_macro
+   * - 47
+     - Power-good could start flips with no working clamp
+     - With vref still at 0 V the shunt sinks about 1 uA while flips harvest about 20 uA, so vrec on 10 uF
+       passes 1.8 V about 0.15 s after pg and keeps rising
+     - high
+     - Mended with power-good, which is built next: pg also holds the sequencer in reset above vth_ov
+       (1.85 to 1.95 V), where the bridge alone stays under 1.5 V
+     - a run from just below vth_ov with vref at 0 V, once pg is built
+   * - 48
+     - A cold-start run built on the whole-IP benches could not fail
+     - Device bypass stalls the lone bias cell's start-up, and the d_cosim sequencer starts in a defined
+       reset state, so no switch edge before pg would hold by construction
+     - medium
+     - Mended with power-good, which is built next: a power-up bench of pg, bias, ro and the kit-cell
+       sequencer without bypass, and a separate whole-IP release run from just below vth_on
+     - the power-up bench and the release run, once pg is built
+   * - 49
+     - The new benches would overrun CI's core time
+     - 156.6 minutes against 180, and three macro windows of 4 ms, three capacitor-count windows and a
+       14 ms cold start add 50 to 65 minutes
+     - medium
+     - The macro's window stops 0.5 ms after the flip that the model predicts, and its core time was
+       measured before it landed: MACRO_TIME
+     - CI's core time line
+   * - 50
+     - Benches inside power-good's hysteresis would start with the IP off
+     - Every whole-IP bench starts at the corner's vrec with the blocks at rest; at 1.2 V, inside the
+       hysteresis, pg would start low and no flip would run
+     - medium
+     - Mended with power-good, which is built next: such benches start pg high by an initial condition
+     - window, start, once pg is built
+   * - 51
+     - The hand figures of the ideal-switch calculation read low
+     - Our own calculation of the loaded transducer with ideal switches and diodes at 1.2 V
+       (``python3 -m solflip.ideal_charge``) gives −2.4 nC for an instantaneous flip at the zero crossing
+       and −3.8 nC with the flip ending 416 us after it, against −4.0 and −7.1 nC by hand, and +8.2 nC
+       with eight capacitors and their 672 us flip, against +0.7 nC. The ideal-block model reads −3.94 nC
+       with its flip ending 430 us after the crossing, where the calculation gives −4.03 nC
+     - low
+     - The row stays out of reach with four capacitors. The records and the datasheet give the
+       calculation's figures, and the eight-capacitor case is left open, not closed by the record
+     - charge_into_cl_slow_loaded; tests/test_ideal_charge.py

@@ -10,20 +10,26 @@ each voltage peak instead. A shunt regulator and a beta-multiplier bias complete
 `cells/`.
 
 ```
-           p ───┬─────────────┬────────────────────────────────────┐
-                │         ┌───┴───┐    ┌───────────────────┐   ┌───┴────┐
-  piezo      ┌──┴──┐      │ ad_p  ├───▶│ vrec              │   │ tgbank │
-  Van Dyke   │ nvc │      └───────┘    │ C_L ∥ R_L off-chip│   │ 17 tg  ├── c1a … c4b
-  (off-chip) │NMOS │      ┌───────┐    │ reg: divider, OTA,│   │        │   4 × 100 nF
-             │pair │      │ ad_n  ├───▶│ NMOS shunt ◀ vref │   └───┬────┘   off-chip
-             └──┬──┘      └───┬───┘    └───────────────────┘       │
-           n ───┴─────────────┴────────────────────────────────────┘
+           p ───┬─────────────┬──────────────────────────────────────────────┐
+                │         ┌───┴───┐ vrec_p                              ┌───┴────┐
+  piezo      ┌──┴──┐      │ ad_p  ├─────────┐                           │ tgbank │
+  Van Dyke   │ nvc │      └───────┘         ▼        off-chip           │ 17 tg  ├── c1a … c4b
+  (off-chip) │NMOS │      ┌───────┐ vrec_n  vrec ─── C_L ∥ R_L          │        │   4 × 100 nF
+             │pair │      │ ad_n  ├────────▶ ▲                          └───┬────┘   off-chip
+             └──┬──┘      └───┬───┘          │ vrec_reg                     │
+           n ───┴─────────────┴──────────────┼──────────────────────────────┘
+                              reg: divider, OTA, NMOS shunt ◀ vref
 
    bias ──▶ ib to ad_p, ad_n, ro, reg, pkd
    pkd (peak detector on p, n) ── rise_p, rise_n ──┐
    ro ── clk ──▶ sequencer ◀── en, mode, cond_p, cond_n
                   ──▶ hold to ad_p, ad_n, pkd; s[16:0] to the 17 tg drivers
 ```
+
+The core's pins vrec_p and vrec_n (the diodes' outputs) and vrec_reg (the regulator and its shunt) are
+joined to vrec at C_L's top plate on the board. The harvest and the shunt's current therefore stay out of
+the strap that feeds the quiet blocks. The pin vrec itself feeds the bias, ro, pkd, the switch drivers and
+the buffers.
 
 ## Results
 
@@ -119,7 +125,8 @@ only in the sequencer's blanking, 132.1 minutes on the same machine as Run G. Th
 
 `signoff/pending` lists what is not met: charge_into_cl_slow_loaded, the net charge within 2 ms at
 slow_cold with R_L = 100 kOhm (−8.4 nC in Run G). An ideal-switch calculation and three recorded
-attempts show it out of reach with four flying capacitors (doc/notes/charge_loaded.rst).
+attempts show it out of reach with four flying capacitors (doc/notes/charge_loaded.rst), and signoff
+notes it as out of reach.
 
 The window bench runs the block runs and the real-number model at its corner, and starts the transistors
 from the model's steady state (doc/model.rst). The sequencer has its own self-checking bench in Icarus
@@ -159,7 +166,7 @@ benches at the corner crossings (doc/crossings.md).
 | flow/ | the sequencer's settings and constraints for the stock OpenROAD flow |
 | benches/ | ngspice decks, one per bench |
 | solflip/ | measurement code, the transducer's open-circuit state, block runs and model runs |
-| layout/ | one gdstk script a drawn block (ad, reg, bias, pkd, ro), their shared device drawer, and the PNG renderer (KLayout) |
-| tools/ | gm/ID tables and their generator, sequencer netlister, set-up, the crossings configuration and its table writer, sweeps, datasheet plots, results tables, the main job's summary |
+| layout/ | one gdstk script a drawn block (ad, reg, bias, pkd, ro, tg, tgboost, nvc) and the macro's (solflip_core), their shared device drawer, and the PNG renderer (KLayout) |
+| tools/ | gm/ID tables and their generator, sequencer netlister, set-up, the crossings configuration and its table writer, the main job's configuration and summary, sweeps, datasheet plots, results tables |
 | doc/ | datasheet, design review, bench rules, the model, design notes, the layouts with their pictures, the crossings table and the sweeps (both generated) |
-| signoff/ | sign-off configurations (solflip, and one for each drawn block: ad, reg, bias, pkd, ro), the locked limits and the pending list |
+| signoff/ | sign-off configurations (solflip, the macro solflip_core, and one for each drawn leaf: ad, reg, bias, pkd, ro, tg, tgboost, nvc), the locked limits and the pending list |

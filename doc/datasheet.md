@@ -42,7 +42,9 @@ the model's steady state), drawn by `tools/plots.py`. At the drawn ring's 107 kH
 | Pin | Type | Function |
 |---|---|---|
 | p, n | analog | piezo terminals |
-| vrec | supply | rectified output and the only supply, 1.2 to 1.8 V; C_L = 10 uF and R_L (open to 100 kOhm) off-chip |
+| vrec | supply | rectified output and the only supply, 1.2 to 1.8 V; C_L = 10 uF and R_L (open to 100 kOhm) off-chip. Feeds the bias, ro, pkd, the switch drivers and the buffers |
+| vrec_p, vrec_n | supply out | outputs of the p-side and n-side active diodes (the harvest); join to vrec at C_L's top plate |
+| vrec_reg | supply | the shunt regulator's supply; joins to vrec at C_L's top plate |
 | vss | ground | |
 | c1a, c1b … c4a, c4b | analog | flying capacitor terminals, 4 × 100 nF off-chip |
 | vref | analog in | reference, 0.75 V nominal; the regulator holds vrec at 2 × vref |
@@ -157,9 +159,11 @@ samples, as the regulation row's 1.6 % worst error implies:
 ## Known issues
 
 - charge_into_cl_slow_loaded is missed: the net charge into C_L within 2 ms of the zero crossing at
-  slow_cold with R_L = 100 kOhm stays negative. The load takes 24 nC in that time. An ideal-switch
-  calculation of the loaded transducer gives −4.0 nC at best and −7.1 nC with the flip's 416 us, and
-  eight capacitors only +0.7 nC, so the row is out of reach. Three attempts are recorded in
+  slow_cold with R_L = 100 kOhm stays negative. The load takes 24 nC in that time. With ideal switches
+  and diodes the loaded transducer gives −2.4 nC for an instantaneous flip at the zero crossing and
+  −3.8 nC with the flip ending 416 us after it (`python3 -m solflip.ideal_charge`), so the row is out of
+  reach with four flying capacitors. The same calculation gives +8.2 nC with eight capacitors and their
+  longer flip, so only that mode could meet it. The three attempts are recorded in
   doc/notes/charge_loaded.rst.
 - tg_stress leaves 23 mV of margin at fast_hot and 6 mV at the fast, 0 C, 1.8 V crossing, set by edge
   overshoot in the switch driver.
