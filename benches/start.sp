@@ -13,7 +13,8 @@ set wr_singlescale
 set wr_vecnames
 save v(p) v(n) v(vrec) i(vcl) v(clk) v(xcore.hold_sw) v(cond_p) v(cond_n) v(rise_p) v(rise_n)
 + i(vsense_adp) i(vsense_adn)
-tran 0.2u 5m 0 0.1u uic
+* the other diode's onset comes 3.1 to 3.4 ms into the run
+tran 0.2u 4m 0 0.1u uic
 let i_adp = i(vsense_adp)
 let i_adn = i(vsense_adn)
 wrdata start.txt v(p) v(n) v(vrec) i(vcl) i_adp i_adn v(xcore.hold_sw) v(clk) v(cond_p) v(cond_n) v(rise_p) v(rise_n)

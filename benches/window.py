@@ -11,7 +11,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from solflip import measure, model, waveforms  # noqa: E402
 
 PRESETS = ["amp", "phase_deg", "im0", "vcm0", "vpeh0", "vfly1", "vfly2", "vfly3", "vfly4", "t_zero"]
+# The p-side diode conducts from the start, early enough to show a flip fired by an early fall of cond.
 LEAD_US = 500
+AFTER_ZERO_S = 3.5e-3
 ROW_PARAMETERS = ("rl", "vref_level")
 # the testbench body's own include of the core's schematic, which the macro's extraction replaces
 CORE_SCHEMATIC = "../cells/solflip.spice"
@@ -72,10 +74,12 @@ def main():
                              flips_only=1, **settings)
 
     # transistors from the model's state
-    overrides = {}
+    t_zero, = model.require(steady, ["preset_t_zero"], "model")
+    stop = t_zero + AFTER_ZERO_S
     if args.tail_us is not None:
-        flip_end, t_zero = model.require(steady, ["flip_end_us", "preset_t_zero"], "model")
-        overrides["window_stop"] = f"{t_zero + (flip_end + args.tail_us) * 1e-6:.6g}"
+        flip_end, = model.require(steady, ["flip_end_us"], "model")
+        stop = t_zero + (flip_end + args.tail_us) * 1e-6
+    overrides = {"window_stop": f"{stop:.6g}"}
     model.run_deck("window", "benches/window.sp", folder, header, netlist, overrides=overrides,
                    local={"window_presets.inc": presets_file(steady)} | core, params=load)
     data = waveforms.read(folder / "window.txt", measure.WINDOW_COLUMNS)

@@ -4,7 +4,7 @@
 .param en_delay = 2u
 .include whole_ip.inc
 
-* 3.5 ms after the crossing; a run that judges the flip alone stops sooner
+* 3.5 ms after the crossing, which benches/window.py sets from the model's presets
 .csparam window_stop = 4m
 
 .control
