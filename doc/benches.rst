@@ -86,8 +86,10 @@ macro), and it drops the testbench body's own include of ``cells/solflip.spice``
 whole-IP configuration it checks the opposite, that the netlist holds no solflip_core, because ngspice
 keeps the first definition of a subcircuit and an extraction there would quietly replace the schematic.
 
-The run stops 500 us after the end of the flip that the model predicts (its flip_end_us, from the
-crossing to the fall of hold), because the row judges the flip alone. The flip's figures follow the
+The run starts 0.2 ms before the crossing (``--lead-us 200``) and stops 500 us after the end of the flip
+that the model predicts (its flip_end_us, from the crossing to the fall of hold), because the row judges
+the flip alone. The whole-IP windows keep their 0.5 ms lead, which shows a flip fired by an early fall of
+cond. The flip's figures follow the
 window's rules above. No q_cl_nc, onset or works is printed, and:
 
 .. list-table::

@@ -451,7 +451,10 @@ built next, so their lines give the fix that they will take.
        the ff, high-passives crossing against the 80 kHz floor, because the drawn ring nodes carry 2.8 to
        3.9 fF of wiring where 2 fF was estimated
      - medium
-     - RING_FIX
+     - The ring is resized on its extraction: low-Vt n switches at 0.42/0.5 um, p switches at 0.42/1 um,
+       and p sources three times the n, so that the fast 1.2 V and the fast, high-passives corners fit the
+       range together. It reads 125.3 kHz at typical and 91.5 to 193.5 kHz over the corners, crossings and
+       mismatch samples, at 57.2 nA (doc/notes/ro.rst)
      - ro_frequency, ro_frequency_mismatch, ro_frequency_drawn, the crossings (doc/crossings.md)
    * - 45
      - Power-good's first threshold window suited neither the switches nor a loaded bridge
@@ -494,7 +497,9 @@ built next, so their lines give the fix that they will take.
        14 ms cold start add 50 to 65 minutes
      - medium
      - The macro's window stops 0.5 ms after the flip that the model predicts, and its core time was
-       measured before it landed: MACRO_TIME
+       measured before it landed: Run H read 153.4 minutes of core time in all, of which the macro's three
+       runs took 12.8 minutes of real time. The start bench ends at 4 ms instead of 5, after the other
+       diode's onset at 3.1 to 3.4 ms
      - CI's core time line
    * - 50
      - Benches inside power-good's hysteresis would start with the IP off

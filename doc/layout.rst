@@ -53,9 +53,9 @@ last but one).
      - 739
      - signoff/pkd.toml: pkd_peak_lag
    * - ro
-     - 43.1 × 26.7
-     - 1150
-     - 116
+     - 43.1 × 25.9
+     - 1115
+     - 115
      - signoff/ro.toml: ro_frequency
    * - tg
      - 25.8 × 17.4
@@ -75,7 +75,8 @@ last but one).
 
 Areas are signoff's ``CELL.area_um2`` and wiring its ``CELL.wiring_fF``, from Run B, CI's ``signoff run``
 of each configuration in a fresh clone of commit beb9960, for the first five, and from Run F, the same on
-commit 84efab4, for tg, tgboost and nvc. The five blocks of the
+commit 84efab4, for tg, tgboost and nvc, but for the resized ro and the macro below, which are from Run
+H, the same on commit 2c204c5. The five blocks of the
 core take 26,900 um², of which the bias and the peak detector are three quarters. The switch bank's seven
 plain and eight bootstrapped switches take 20,300 um², and the NMOS pair 196 um².
 
@@ -260,11 +261,17 @@ any ring track. The ring nodes carry 2.8 to 3.9 fF of wiring, about half of it c
 nodes, where the schematic had estimated 2 fF, and every stage is 1.34 to 1.55 times slower than on the
 schematic without wiring.
 
-The clock is therefore slower on the extraction: 107.0, 108.4 and 95.4 kHz at typical, slow_cold and
-fast_hot, against 154.4, 168.2 and 134.0 kHz on the schematic without wiring and about 123 kHz at
-typical with the old estimates (``signoff sim signoff/ro.toml ro --corner CORNER --at ro_span=1.5e-3``).
-It stays inside the 80 to 200 kHz row, and ten mismatch samples at fast_hot give 86.5 to 106.5 kHz. A
-flip of 36 cycles takes about 336 us at typical instead of 288 us. The ring was not resized for it.
+The first drawing ran slower than the schematic: 107.0, 108.4 and 95.4 kHz at typical, slow_cold and
+fast_hot on the extraction, against about 123 kHz at typical with the schematic's old estimates, because
+its ring nodes carried 2.8 to 3.9 fF of wiring where 2 fF was estimated. The ring was then resized on its
+extraction (doc/notes/ro.rst): the n switches are low-Vt at 0.42/0.5 um, the p switches 0.42/1 um, and
+the p sources give each stage about three times the current of its n source, so that the fast 1.2 V and
+the fast, high-passives corners stay inside the 80 to 200 kHz row together. The n switches and their
+dummies sit in low-Vt implant, and the p sources of the ring get their own l = 3 um gate line. The ring
+nodes now carry 2.3 to 3.5 fF. The clock reads 125.3, 102.9 and 143.6 kHz at typical, slow_cold and
+fast_hot on the extraction (``signoff run signoff/ro.toml``, 1.5 ms runs, outside CI), and 91.5 to
+193.5 kHz over the corners, the crossings and the mismatch samples (doc/crossings.md). A flip of 36
+cycles takes 287 us at typical.
 
 Peak detector
 -------------
@@ -608,8 +615,8 @@ Checks
 the LEF check pass. Magic extracts 7,873 fF of wiring (``solflip_core.wiring_fF``), where the leaves
 extracted alone add up to 5,936 fF. Of the nets that the macro's straps join, p and n carry the most, with
 527 fF between them, mostly from plane to plane, which is nothing beside the piezo's 100 nF. Both figures
-are from ``signoff run signoff/solflip_core.toml --only drc,lvs,pex,lef`` on the layout described here
-(extracted, capacitance only), not yet from a CI run. ``signoff extract signoff/solflip_core.toml
+are from Run H, CI's ``signoff run signoff/solflip_core.toml`` on commit 2c204c5 (extracted, capacitance
+only). ``signoff extract signoff/solflip_core.toml
 solflip_core`` writes a flat netlist with the schematic's port order, and
 hold_sw and sw0 to sw16 keep their names in it.
 

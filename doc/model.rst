@@ -72,7 +72,7 @@ corner through the header and netlist that signoff hands the bench, the active d
      - loops
      - worst off-leakage of any capacitor terminal over 5 ms
    * - f_khz
-     - ro (benches/ro.sp, 1.5 ms instead of 7 ms)
+     - ro (benches/ro.sp, 1.5 ms instead of 6.3 ms)
      - clock frequency over 100 cycles
    * - drop_mv, cond_delay_us, q_rev_nc
      - ad_falling

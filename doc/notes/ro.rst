@@ -238,3 +238,12 @@ strips like the ring devices. The drawer's li tie from the gate pad stops at
 the strip's edge and missed the contacts of so narrow a strip, so the dummies
 were left floating (li.3, met1.6, and LVS counted them as devices). They are
 1 um wide.
+
+Duty cycle
+----------
+
+With the p sources about three times the n sources, the ring's rising and falling stages are no longer
+alike, and the clock at the sequencer is high for 64 % of its period at typical, 66 % at slow_cold and
+71 % at fast_hot (Run H's windows, CI on commit 2c204c5). The shortest half-period is 2.0 us, at fast_hot.
+The sequencer times its phases on both edges, and in every window of Run H the flip ran its 36 clock
+rises with 34 switch edges inside hold, none outside, no overlap and the phase timing of sequence_ok.
