@@ -369,13 +369,7 @@ class Drawing:
 
     def strap(self, x0, y0, x1, y1, top):
         """A wide band in met1 and every metal above it up to top, each pair joined by a full via array."""
-        metals = ["met1", "met2", "met3", "met4"]
-        metals = metals[:metals.index(top) + 1]
-        cuts = [("via", VIA, 0.17, 0.085), ("via2", VIA2, 0.2, 0.085), ("via3", VIA2, 0.2, 0.09)]
-        for layer in metals:
-            self.rect(layer, x0, y0, x1, y1)
-        for cut, size, space, inset in cuts[:len(metals) - 1]:
-            self.squares(cut, x0 + inset, x1 - inset, y0 + inset, y1 - inset, space, size)
+        self.cut_box(x0, y0, x1, y1, "met1", top)
 
     # placed cells and the straps between their pins
     def place(self, cell, x, y, rotation=0, mirror=False, origin=False):
