@@ -130,7 +130,8 @@ ran Run H an hour later. The whole-IP benches use device bypass and the KLU solv
 benches a 100 ns maximum step (doc/notes/window.rst).
 
 `signoff/pending` lists what is not met: charge_into_cl_slow_loaded, the net charge within 2 ms at
-slow_cold with R_L = 100 kOhm (−8.7 nC in Run H). An ideal-switch calculation and three recorded
+slow_cold with R_L = 100 kOhm (−8.7 nC in Run H, on transistors with every analog leaf extracted and model
+presets). An ideal-switch calculation and three recorded
 attempts show it out of reach with four flying capacitors (doc/notes/charge_loaded.rst), and signoff
 notes it as out of reach.
 
