@@ -9,8 +9,11 @@
 .csparam idle_from = 120u
 .csparam idle_to = 160u
 
+* ngspice cuts trtol from 7 to 1 in any deck with XSPICE devices; the bridges and d_cosim need no
+* tighter step than the transistors, and 7 took the typical windows 17 % less CPU, figures within 0.002 nC
 .control
 set num_threads=1
+set xtrtol=7
 save i(vcl) v(xcore.hold_sw)
 tran 0.2u $&idle_to 0 0.1u uic
 meas tran draw avg i(vcl) from=$&idle_from to=$&idle_to

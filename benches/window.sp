@@ -7,8 +7,11 @@
 * 3.5 ms after the crossing, which benches/window.py sets from the model's presets
 .csparam window_stop = 4m
 
+* ngspice cuts trtol from 7 to 1 in any deck with XSPICE devices; the bridges and d_cosim need no
+* tighter step than the transistors, and 7 took the typical windows 17 % less CPU, figures within 0.002 nC
 .control
 set num_threads=1
+set xtrtol=7
 set wr_singlescale
 set wr_vecnames
 save v(p) v(n) v(vrec) i(vcl) i(vmotional) v(clk) v(xcore.hold_sw) v(cond_p) v(cond_n) v(rise_p) v(rise_n)

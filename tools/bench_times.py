@@ -1,18 +1,25 @@
 #!/usr/bin/env python3
-"""Real time of each bench run of a sign-off run, from its run folder's deck and log."""
+"""Real time of each bench run of a sign-off run, from its run folder's files."""
 
 import sys
 from pathlib import Path
 
+# a deck run writes run.sp then run.log; a command run writes command.log.cmd then command.log
+RUNS = (("run.log", "run.sp"), ("command.log", "command.log.cmd"))
+
 
 def main(folder):
-    runs = sorted(Path(folder).glob("spec/*/*/run.log"))
+    runs = sorted((log, log.parent / first) for last, first in RUNS
+                  for log in Path(folder).glob(f"spec/*/*/{last}"))
     if not runs:
         print(f"bench_times: no bench runs under {folder}", file=sys.stderr)
         return 1
     totals = {}
-    for log in runs:
-        seconds = log.stat().st_mtime - (log.parent / "run.sp").stat().st_mtime
+    for log, first in runs:
+        if not first.exists():
+            print(f"bench_times: {log} has no {first.name} beside it", file=sys.stderr)
+            return 1
+        seconds = log.stat().st_mtime - first.stat().st_mtime
         bench = log.parent.parent.name
         print(f"{bench:16s} {log.parent.name:40s} {seconds:8.0f} s")
         totals[bench] = max(totals.get(bench, 0.0), seconds)
