@@ -87,6 +87,17 @@ first flip within 10 us, and the idle draw at typical 213.72 nA against 213.78 n
 largest move is the loaded charge at slow_cold, from −8.19 to −8.35 nC, which is the pending row. The quiescent and ro benches take KLU
 without bypass: with bypass the quiescent power read 0.706 uW at fast_hot against 0.681 uW.
 
+ngspice lowers trtol, the factor on its truncation-error estimate, from 7 to 1 in any deck that holds
+an XSPICE device, and the whole-IP decks hold the sequencer's d_cosim instance and its bridges. The
+bridges put a breakpoint on every digital edge, so the tighter estimate buys nothing at the logic and
+only shortens the steps on the transistors' slow ramps. The window, start and idle decks therefore
+``set xtrtol=7``, ngspice's default for analog decks. Outside CI, ``signoff sim signoff/solflip.toml
+window --corner typical`` (three windows with their block runs) took 2112 s of user time against 2389 s,
+each window's transient 578 s against 698 s of real time. flip_eff_pct read 67.248 against 67.246 %,
+q_cl_nc -0.4307 against -0.4293 nC, q_rev_nc 0.0253 against 0.0251 nC, trigger_lag_us 197.8 against
+197.1, with one flip, no overlap and no runt in each. The median clock period moved from 7.98 to
+8.00 us (clock_khz 125.27 against 125.00), since the edges are placed a little more coarsely.
+
 The window on the macro
 -----------------------
 
