@@ -17,7 +17,8 @@ track in the channel between two rows. A net that reaches more than one channel 
 spine at the left edge. A script stops if two drops of different nets would touch. The ro script also
 lets nets whose spans are apart share one track of a channel, which keeps its ring nodes short.
 
-Every block is clean in Magic's and KLayout's DRC and matches its schematic in netgen's LVS, and every
+Every block is clean in Magic's DRC and in KLayout's with the kit's deck sky130A_mr.drc (as signoff runs
+them), and matches its schematic in netgen's LVS, and every
 bench in ``signoff/solflip.toml`` simulates its extraction (capacitance only). Each block also has its
 own configuration of kind analog with one row on the block alone, listed below. A drawn block has lost
 the estimated wire capacitors of its schematic, so a run with ``--schematic`` now has no wiring at all.

@@ -159,7 +159,8 @@ class Drawing:
                 x0 = edge - 0.08
             else:
                 x1 = edge + CONTACT + 0.08
-            self.squares("licon", edge, edge + CONTACT, y + 0.08, y + l - 0.08, LICON_SPACE)
+            # licons 0.1 inside the ends of the pad's npc (licon.15)
+            self.squares("licon", edge, edge + CONTACT, y + 0.1, y + l - 0.1, LICON_SPACE)
             self.rect("npc", edge - 0.1, y, edge + CONTACT + 0.1, y + l)
             if dummy:
                 self.rect("li", edge, y - 0.055 - CONTACT, edge + CONTACT, y + l + 0.055 + CONTACT)

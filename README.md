@@ -110,7 +110,8 @@ Figures of Run H, CI's `signoff run` of every configuration in a fresh clone of 
 Every row of the specification is built and run in CI. Every analog leaf block is drawn (the active
 diode, the regulator, the bias, the peak detector, the ring oscillator, the plain and the bootstrapped
 flip switch and the NMOS pair), and so is the analog core macro solflip_core that places and straps them
-with the kit's buffers. Each is clean in Magic's and KLayout's DRC and netgen's LVS, the macro has its LEF
+with the kit's buffers. Each is clean in Magic's DRC, in KLayout's with the kit's deck sky130A_mr.drc (as
+signoff runs them) and in netgen's LVS, the macro has its LEF
 from Magic, and every bench simulates the extractions: the whole-IP benches the leaves', and the macro's
 own row the macro's flat extraction. Power-good and cold start are not built yet.
 
